@@ -1,0 +1,43 @@
+* CURB load bench: 50 uA, pre-charged, 1.2 us simulated
+* CPU: to be measured
+
+.param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0
+.param stress_from=0.8u stress_to=1.2u
+.include $ROOT/benches/curb_stimulus.inc
+.include $ROOT/spice/curb_pump.spice
+.include $ROOT/spice/curb_analog.spice
+
+* pump enabled, pull-up off, both through a logic output's resistance
+vpump_en pump_en_src 0 {vdd}
+rpump_en pump_en_src pump_en 1k
+vpull_en pull_en_src 0 0
+rpull_en pull_en_src pull_en 1k
+
+xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
+iload vout 0 50u
+
+* start near the settled output to keep the run short
+.ic v(vout)={1.9*vdd} v(xdut.vpump)={1.92*vdd}
+
+.tran 20p 1.2u
+.save v(vin) v(vout) v(xdut.vpump) v(xdut.xpump.p1) v(xdut.xpump.p2)
++ v(xdut.xpump.xcore.gn1) v(xdut.xpump.xcore.gn2) v(xdut.xpump.xcore.gp1) v(xdut.xpump.xcore.gp2)
++ v(xdut.xpump.plate1) v(xdut.xpump.plate2) v(xdut.xpullup.well)
++ v(vsupply) v(clk1_src) v(clk2_src) i(vsupply) i(vclk1) i(vclk2)
+
+* output over the last 20 cycles
+.meas tran vout_avg avg v(vout) from=0.8u to=1.2u
+.meas tran vin_avg avg v(vin) from=0.8u to=1.2u
+.meas tran vout_max max v(vout) from=0.8u to=1.2u
+.meas tran vout_min min v(vout) from=0.8u to=1.2u
+.meas tran ratio param='vout_avg/vin_avg'
+.meas tran ripple_mv param='(vout_max-vout_min)*1000'
+
+* power from the supply and both clock sources
+.meas tran p_supply avg par('-v(vsupply)*i(vsupply)') from=0.8u to=1.2u
+.meas tran p_clk1 avg par('-v(clk1_src)*i(vclk1)') from=0.8u to=1.2u
+.meas tran p_clk2 avg par('-v(clk2_src)*i(vclk2)') from=0.8u to=1.2u
+.meas tran pin_mw param='(p_supply+p_clk1+p_clk2)*1000'
+
+.include $ROOT/benches/curb_stress.meas
+.end

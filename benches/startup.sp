@@ -1,0 +1,49 @@
+* CURB start-up bench: pull release and soft start at 50 uA, 3.0 us simulated
+* CPU: to be measured
+
+.param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0
+.param stress_from=0 stress_to=3.0u
+.include $ROOT/benches/curb_stimulus.inc
+.include $ROOT/spice/curb_pump.spice
+.include $ROOT/spice/curb_analog.spice
+
+* pull-up released at 100 ns, pump enabled one cycle later
+vpull_en pull_en_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+rpull_en pull_en_src pull_en 1k
+vpump_en pump_en_src 0 pwl(0 0 120n 0 120.1n {vdd})
+rpump_en pump_en_src pump_en 1k
+
+xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
+iload vout 0 50u
+
+.ic v(vout)={vdd} v(xdut.vpump)={vdd}
+.save v(vin) v(vout) v(pump_en) v(xdut.vpump) v(xdut.xpump.p1) v(xdut.xpump.p2)
++ v(xdut.xpump.xcore.gn1) v(xdut.xpump.xcore.gn2) v(xdut.xpump.xcore.gp1) v(xdut.xpump.xcore.gp2)
++ v(xdut.xpump.plate1) v(xdut.xpump.plate2) v(xdut.xpullup.well)
+
+.include $ROOT/benches/curb_stress.meas
+
+.control
+tran 20p 3.0u
+
+* final output, taken only where the last 400 ns agree within 2 mV
+meas tran t_en when v(pump_en)=0.6 rise=1
+meas tran vout_final avg v(vout) from=2.8u to=3.0u
+meas tran vout_before avg v(vout) from=2.6u to=2.8u
+meas tran vin_final avg v(vin) from=2.8u to=3.0u
+meas tran vout_peak max v(vout) from=100n to=3.0u
+let band_low = 0.98*vout_final
+meas tran t_in_band when v(vout)=$&band_low cross=LAST
+
+* Print the whole run when the output never settles, overshoots the band or stays low.
+let settled = abs(vout_final-vout_before) lt 2e-3
+let in_band = vout_peak lt 1.02*vout_final
+let started = vout_final gt 1.8*vin_final
+let good = settled * in_band * started
+let settle_us = good*(t_in_band-t_en)*1e6 + (1-good)*3.0
+echo "settle_us = $&settle_us"
+
+* Stop here, because ngspice would run the .meas lines a second time and fail them.
+quit
+.endc
+.end

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan against the specification added the last five rows. Each row gives the failing case, its severity, the fix or the reason for none, and the run that covers it. A covering run named here is a bench in ``signoff/curb.toml`` unless it is called a make target. Rows of parts that are not built yet say so, and their cases stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The first transfers after every pump_en put up to 2.4 V on the Mp and Msp oxides and about 1.9 V on Mn and Msn, and the pump node sits about 1.2 V above its VPUMP well, worst at the fast corner.
+     - high
+     - Soft start. Every pump clock driver runs from VDRV, which ramps from 0 to VIN in about 0.5 us after pump_en and decays slowly after it, so every swing grows with VPUMP.
+     - Rows startup_lv, startup_fwd, function_lv, function_fwd, testmode_lv and testmode_fwd at every corner.
+   * - A taper-4 plate driver sized for the 20 pF flying capacitor switches about 8.6 pF a half, 1.24 mW against 0.6 mW.
+     - high
+     - The top plate floats during each edge, so the driver sees about 0.4 pF. Its last stage is sized by its share of the transfer loop.
+     - Row input_power (load.pin_mw) at tt. The figure leaves out the test logic until its routed netlist exists.
+   * - Sensing the plate at mid-swing turns a transfer switch on against an unsettled pump node, adding about 2 mV of ripple.
+     - medium
+     - Plate edges near 100 ps, and the NAND and NOR plate inputs switch near 0.8 and 0.2 of the rail.
+     - Rows ripple and ripple_stretch at every corner.
+   * - A PGOOD that never rises leaves DONE low, a PGOOD still high after the pull wraps the corrected count, and TEST near a clock edge can split pump_en and pull_en.
+     - medium
+     - An 8-bit count that ends the test at 255 with the pass bit low, a corrected count clamped at 0, a stuck bit, and a two-flop TEST synchroniser ahead of the pull.
+     - The Icarus bench of the test logic (tests/logic). The row logic_bench is not built yet.
+   * - A dead half or a pull-up that never releases leaves VOUT near VIN, which is within 2% of its own final value at once.
+     - medium
+     - The startup bench runs through the real release and soft start, and prints the whole run length when the final VOUT is below 1.80 VIN.
+     - Row startup. The pump fault that must move the model is not built yet.
+   * - Input clocks lost without reset leave the pump enabled, VOUT droops below VIN under load and the transfer wells conduct.
+     - medium
+     - The datasheet requires RST_N low from two cycles before the clocks stop until they run again, and a low pump_en parks both halves with the clocks stopped.
+     - Make target ``clockloss``, whose recorded result is in the README.
+   * - VIN ramping from 0 at -40 C forward-biases the pull-up's own well below the hv threshold.
+     - low
+     - Two cross-coupled hv PMOS put the pull-up's n-well on the higher of VIN and VPUMP.
+     - Row function_fwd, from the VIN ramp with the load connected.
+   * - The whole run with its faults was estimated at 15 to 40 minutes on 8 cores.
+     - medium
+     - Every deck states its simulated and CPU time, the load, skew and restart runs start pre-charged, and faults aim at the short pgood bench.
+     - The whole CI time recorded in the README.
+   * - Divider units of the default rhigh width give about 3.4 mV sigma at the comparator input.
+     - medium
+     - Units 2 um wide, so the divider's share is near 1 mV.
+     - Row pgood_trip with 40 samples at every corner.
+   * - A reset on a running pump turns the pull-up on while one half still transfers, so clkp lifts the Mp gate with the well pulled low and the Msp junction conducts.
+     - high
+     - A low pump_en parks both halves at once, whatever the clock. On TEST the logic drops pump_en a cycle before pull_en, and on reset the pull-up turns on a few nanoseconds after the halves have parked.
+     - Rows restart_lv and restart_fwd with the reset at 5 ns and 15 ns into a cycle, at every corner.
+   * - The skew bench started near its final output can pass on its pre-charge alone with a pump that delivers nothing.
+     - medium
+     - VOUT starts at 1.85 VIN, so only a working pump reaches 1.95, and the ratio is printed as 0 while VOUT still moves more than 2 mV in 200 ns.
+     - Row ratio_skew.
+   * - A signed count error lets a stuck SDO pass, and a signed model error lets a low model pass.
+     - medium
+     - The count error is an absolute value, and a missing DONE or a clear pass bit fails the run. The model error must be absolute too when the model is built.
+     - Row test_count. Row model_vout is not built yet.
+   * - The startup bench took an unsettled end value as the final output.
+     - medium
+     - Benches share no results, so the final value comes from the same run and is only taken where the last 400 ns agree within 2 mV. Otherwise the bench prints the whole run length.
+     - Row startup.
+   * - No row held the lv devices to 1.32 V in steady operation, so a timing error putting 1.5 V on an oxide in every cycle would pass.
+     - medium
+     - The load and skew benches print the largest lv device voltage over their settled cycles.
+     - Rows load_lv_steady and skew_lv_steady at every corner.

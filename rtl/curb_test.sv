@@ -1,0 +1,146 @@
+// CURB test controller
+`timescale 1ns/1ps
+
+module curb_test (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic test,
+  input  logic pgood,
+  output logic pull_en,
+  output logic pump_en,
+  output logic done,
+  output logic sdo
+);
+
+  localparam int PULL_CYCLES = 64;
+  localparam int PASS_LIMIT = 100;
+
+  typedef enum logic [2:0] {RUN, PARK, PULL, GAP, COUNT, SHIFT} state_t;
+
+  state_t state;
+  logic [1:0] reset_sync;
+  logic [1:0] test_sync;
+  logic [1:0] pgood_sync;
+  logic [7:0] count;
+  logic testing;
+  logic armed;
+  logic skip;
+  logic stuck;
+  logic reset_n;
+  logic test_seen;
+  logic pgood_seen;
+  logic stop;
+  logic pass;
+
+  // Synchronise reset release
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // Synchronise TEST and PGOOD
+  // TEST resets to high, so a TEST held high through reset never reads as a new request.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      test_sync <= 2'b11;
+      pgood_sync <= 2'b00;
+    end else begin
+      test_sync <= {test_sync[0], test};
+      pgood_sync <= {pgood_sync[0], pgood};
+    end
+
+  assign test_seen = test_sync[1];
+  assign pgood_seen = pgood_sync[1];
+
+  // Decide the result at the stopping edge
+  assign stop = pgood_seen || count == 8'd255;
+  assign pass = !stuck && count <= PASS_LIMIT;
+
+  // Sequence the pull, the restart and the test
+  // The count holds the pull length first, then the cycles to PGOOD, then the
+  // tail of the result while it shifts out behind sdo and stuck.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      state <= PULL;
+      pull_en <= 1'b1;
+      pump_en <= 1'b0;
+      done <= 1'b0;
+      sdo <= 1'b0;
+      count <= 8'd0;
+      testing <= 1'b0;
+      armed <= 1'b0;
+      skip <= 1'b0;
+      stuck <= 1'b0;
+    end else begin
+      if (!test_seen)
+        armed <= 1'b1;
+
+      case (state)
+        RUN:
+          if (test_seen && armed) begin
+            pump_en <= 1'b0;
+            testing <= 1'b1;
+            armed <= 1'b0;
+            state <= PARK;
+          end
+
+        PARK: begin
+          pull_en <= 1'b1;
+          count <= 8'd0;
+          stuck <= 1'b0;
+          state <= PULL;
+        end
+
+        PULL: begin
+          count <= count + 8'd1;
+          if (count == PULL_CYCLES - 1) begin
+            pull_en <= 1'b0;
+            stuck <= pgood_seen;
+            state <= GAP;
+          end
+        end
+
+        GAP: begin
+          pump_en <= 1'b1;
+          count <= 8'd0;
+          skip <= 1'b1;
+          if (testing && test_seen)
+            state <= COUNT;
+          else
+            state <= RUN;
+        end
+
+        // The first edge is not counted and the count stops one edge after
+        // PGOOD is seen, which takes off the two cycles of the synchroniser.
+        COUNT:
+          if (stop) begin
+            sdo <= pass;
+            done <= 1'b1;
+            state <= SHIFT;
+          end else if (skip)
+            skip <= 1'b0;
+          else
+            count <= count + 8'd1;
+
+        SHIFT:
+          {sdo, stuck, count} <= {stuck, count, 1'b0};
+
+        default:
+          state <= RUN;
+      endcase
+
+      // Drop the test when TEST falls, and leave the pump running
+      if (!test_seen) begin
+        testing <= 1'b0;
+        if (state == COUNT || state == SHIFT) begin
+          done <= 1'b0;
+          sdo <= 1'b0;
+          state <= RUN;
+        end
+      end
+    end
+
+endmodule

@@ -1,0 +1,24 @@
+* CURB analog level
+
+.subckt curb_analog VIN VSS VOUT CLKIN1 CLKIN2 VREF PUMP_EN PULL_EN PGOOD
+
+* pump path
+xpump VIN VSS VPUMP VOUT CLKIN1 CLKIN2 PUMP_EN curb_pump
+
+* restart pull-up
+xpullup PULL_EN VIN VPUMP VSS curb_pullup
+
+* power-good sense
+xdivider VOUT TAP VSS curb_divider
+xcmp TAP VREF PGOOD VIN VSS curb_cmp
+
+* estimated wire loads of unrouted nets
+* TAP runs about 150 um from the divider to the comparator at about 0.1 fF/um
+ctap_wire TAP VSS 15f
+* VREF and PGOOD cross the macro to its pins, about 300 um each
+cvref_wire VREF VSS 30f
+cpgood_wire PGOOD VSS 30f
+* VPUMP strap from the core to the pull-up, about 200 um of wide metal
+cvpump_wire VPUMP VSS 40f
+
+.ends curb_analog

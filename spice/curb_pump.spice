@@ -1,0 +1,35 @@
+* CURB pump path
+
+.subckt curb_pump VIN VSS VPUMP VOUT CLKIN1 CLKIN2 PUMP_EN
+
+* gate clocks
+xctrl1 CLKIN1 PUMP_EN PLATE1 CLKA1 CLKN1 CLKP1 VIN VDRV VSS curb_ctrlgen
+xctrl2 CLKIN2 PUMP_EN PLATE2 CLKA2 CLKN2 CLKP2 VIN VDRV VSS curb_ctrlgen
+
+* plate drivers
+xdrv1 CLKA1 PLATE1 VDRV VSS curb_clkdrv
+xdrv2 CLKA2 PLATE2 VDRV VSS curb_clkdrv
+
+* driver rail
+xsoft PUMP_EN VIN VDRV VSS curb_softstart
+
+* switches, flying caps and filter
+xcore P1 P2 CLKN1 CLKN2 CLKP1 CLKP2 VIN VPUMP VSS curb_pump_core
+xfly PLATE1 P1 PLATE2 P2 VSS curb_flycap
+xfilt VPUMP VOUT VSS curb_filter
+
+* estimated wire loads of the unrouted nets
+cwp1 P1 VSS 100f
+cwp2 P2 VSS 100f
+cwplate1 PLATE1 VSS 30f
+cwplate2 PLATE2 VSS 30f
+cwclka1 CLKA1 VSS 10f
+cwclka2 CLKA2 VSS 10f
+cwclkn1 CLKN1 VSS 20f
+cwclkn2 CLKN2 VSS 20f
+cwclkp1 CLKP1 VSS 20f
+cwclkp2 CLKP2 VSS 20f
+cwvdrv VDRV VSS 100f
+cwvpump VPUMP VSS 100f
+
+.ends curb_pump

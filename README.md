@@ -1,0 +1,70 @@
+# CURB
+
+CURB is a low-ripple voltage doubler hard macro on IHP SG13G2. It turns the 1.14 to 1.26 V core supply (VIN) into a photodiode reverse bias near 2.3 V (VOUT), with at most 8 mV of filtered ripple at a 50 uA load. The pump core is a single-stage gate cross-coupled charge pump without blocking transistors, after "A robust high-efficiency cross-coupled charge pump circuit without blocking transistors" (Section III). Each half derives its gate clocks clkn and clkp from its own input clock and the lagging copy of its own bottom-plate clock, so no reversion current flows even when the two input clocks are skewed by 1 ns. A soft start ramps the rail of every pump clock driver, an RC filter takes out the ripple, a divider and a 5-transistor OTA comparator give PGOOD, an hv PMOS pulls the output to the supply on restart, and a small test controller counts the clock cycles from a restart to PGOOD for the production tester.
+
+```
+           +----------+   clk1,clk2    +-----------+ VPUMP +--------+ VOUT
+CLKIN1 --->| ctrlgen  |--------------->| pump core |--+--->| filter |---+---> load
+CLKIN2 --->| + clkdrv |  clkn1,2       | Mn Mp Msn |  |    | Rf Cf  |   |
+           | softstart|  clkp1,2       | Msp Csn   |  |    +--------+   |
+           +----^-----+--------------->| Csp, C1 C2|  |                 |
+                | pump_en              +-----------+  |  +---------+    |
+                |                                     +--| pullup  |    |
+                |                      pull_en --------->| hv PMOS |    |
+           +----+------+                                 | + shift |    |
+TEST   --->|  test     |<-- pgood --+                    +---------+    |
+RST_N  --->|  logic    |            |   +-----+   +---------+           |
+           | (SV)      |            +---| cmp |<--| divider |<----------+
+DONE,SDO <-+-----------+   VREF ------->| 5T  |   | rhigh   |
+                                        +-----+   +---------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands set up a fresh machine and run the project. The first runs the whole macro from power-up, with its logic co-simulated, at the typical corner. The second builds everything and passes the tests.
+
+```
+bash .ci/setup && make tt
+bash .ci/setup && make test
+```
+
+`make signoff` runs the whole sign-off of `signoff/curb.toml`, and `bash .ci/run` is what CI runs. The project needs these tools, all of which are on the machine image: `signoff` (the sign-off command), ngspice 45 with XSPICE and its `ivlng` co-simulation library, xschem, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, GNU Make and Tcl. `.ci/setup` installs Make, rsync, Tcl, git and patch from Debian where they are missing, and stops if a design tool or the kit is missing.
+
+Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+
+## Layout of the project
+
+| Path | What it holds |
+|---|---|
+| `xschem/` | Leaf cells as xschem schematics, one block a file |
+| `spice/` | Hand-written SPICE levels above the leaves (`curb_pump`, `curb_analog`) and the co-simulation wrapper of the logic (`curb_logic`) |
+| `rtl/` | The test logic in SystemVerilog |
+| `benches/` | ngspice decks that `signoff` runs, with their shared stimulus and stress measurements |
+| `tests/` | The logic testbench, planted faults and test inputs |
+| `signoff/` | The sign-off configuration, the copy of the locked limits and the list of open items |
+| `doc/` | Design review and design notes |
+
+## Operation
+
+After RST_N rises, the test logic holds the pull-up on for 64 cycles of CLKIN1, releases it, and raises pump_en one cycle later. VDRV, the rail of every pump clock driver, then ramps from 0 to VIN in about 0.5 us, so every swing in the pump grows with VPUMP and no lv device sees more than its rating. A low pump_en parks both halves at once in pre-charge, whatever the clocks are doing.
+
+RST_N must be held low from at least two cycles before the input clocks stop until they run again. A pump left enabled without a clock lets VOUT droop below VIN under load and forward-biases the transfer wells.
+
+When the tester raises TEST, the logic drops pump_en, raises pull_en one cycle later, pulls for 64 cycles, and restarts the pump. It counts CLKIN1 cycles from the pump_en edge to the synchronised PGOOD rise, less the two cycles of the synchroniser.
+
+| Output | Meaning |
+|---|---|
+| DONE | High from the edge that ends the count until three cycles after TEST falls |
+| SDO | Ten bits, one a CLKIN1 cycle, changing on rising edges from the edge that raises DONE: pass, stuck, then the 8-bit count MSB first. Sample each bit on the falling edge of CLKIN1, starting with the first falling edge at which DONE is high |
+| pass | PGOOD was low at the end of the pull and rose within 100 cycles of pump_en |
+| stuck | PGOOD was still high at the end of the pull |
+
+A count of 255 means that PGOOD never rose, and the pass bit is then low. A TEST held high through reset starts no test until it falls and rises again.
+
+## Notes on the figures
+
+Every figure in the results table comes from the schematic: the leaf cells simulated as transistors from their xschem netlists, with the estimated wire loads that the schematics and SPICE levels carry. No block is drawn yet, so no figure comes from an extracted layout. The input power leaves out the test logic's share, because the logic has not been through its place-and-route flow yet. The load, skew and restart benches drive pump_en and pull_en through 1 kohm from the bench, and the function and testmode benches run the logic through ngspice's d_cosim with kit buffers on its outputs.
