@@ -7,8 +7,20 @@ CONFIG := signoff/curb.toml
 CELLS := $(basename $(notdir $(wildcard xschem/curb_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl test tt signoff clockloss clean
+.PHONY: all schematics check-schematics netlist rtl test tt signoff clockloss clean
 all: netlist rtl
+
+# leaf schematics are typed out from their descriptions in xschem/gen
+schematics:
+	tclsh xschem/gen/generate.tcl
+
+check-schematics:
+	@rm -rf build/schcheck && mkdir -p build/schcheck
+	@cp -r xschem build/schcheck/
+	@tclsh build/schcheck/xschem/gen/generate.tcl >/dev/null
+	@diff -r -q xschem build/schcheck/xschem >/dev/null || \
+	  { echo "schematics differ from their descriptions, run make schematics"; exit 1; }
+	@echo "schematics match their descriptions"
 
 netlist: $(NETLISTS)
 
@@ -27,7 +39,7 @@ build/rtl/curb_test.vvp: rtl/curb_test.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-test: all
+test: all check-schematics
 	tclsh tests/logic/run.tcl
 
 # whole macro from power-up at the typical corner
@@ -36,6 +48,10 @@ tt: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# clocks stopped for 3 us under reset at 50 uA, too long for CI
+clockloss: all
+	signoff sim sweeps/curb_sweeps.toml clockloss --corner tt
 
 clean:
 	rm -rf build

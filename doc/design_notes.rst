@@ -1,0 +1,67 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was designed, with its cause and the fix. Figures are from the schematic, in block or whole-macro runs at the corner named.
+
+Pump path
+---------
+
+VPUMP drooped before the pump started
+   With 50 uA on VOUT, VPUMP fell during the soft-start header's turn-on delay of about 130 ns, and the transfer wells were forward-biased by 0.77 V. A 1.35 pF kick capacitor from the inverted enable to the header gate removes the delay.
+
+Soft-start ramp spread over the corners
+   The ramp took 0.27 us at fast and 1.0 us at slow, because the rhigh resistors that set it move by about 25% with corner and temperature. The fast ramp forward-biased the wells by 0.45 V. The ramp and discharge resistors are rppd, which narrows the ramp to 0.37 to 0.77 us.
+
+Forward bias on a restart depends on the parked Mp gate
+   If GP sits near VPUMP when the pump restarts, Mp conducts only once P is a threshold above VPUMP, so the pump node forward-biases its p+ into the VPUMP well (0.63 to 0.89 V). A weak hv keeper from GP to CLKP and a weak lv diode from VPUMP to GP park GP low. At the slow corner GP was still at 0.75 V after a 64-cycle park, which gave 0.59 V of forward bias.
+
+Comparator and divider
+----------------------
+
+Comparator offset up to 18.6 mV
+   At fast, 1.14 V and 105 C, the OTA gain was only 20 to 50, so the mismatch between the first inverter's switching point and the OTA's balance point appeared at the input. The first inverter became a PMOS gain stage sized like the mirror device, with an NMOS load sized like the bias diode, so it trips where the OTA balances.
+
+OTA gain near 2 at the balance point
+   A narrow 2/10 mirror put the mirror node at 0.40 V and left the input pair 0.14 V of drain-source voltage. An 8/4 mirror puts the node at 0.65 to 0.86 V, and the offset is now at most 0.17 mV at every corner run.
+
+Restart pull-up
+---------------
+
+On-resistance of 695 ohm at slow
+   Both well-switch PMOS are off when VPUMP is near VIN, so the switch's well floated about 0.5 V above VIN and its body effect raised the resistance. A further hv PMOS holds the well on VPUMP while the switch is on, giving 346 ohm.
+
+Well forward-biased during the power-up ramp
+   Below the hv threshold the well charged only through the switch's own drain junction, 0.37 to 0.39 V forward at slow. A 0.5 pF MIM from VIN to the well drags it up with the ramp, giving 0.12 to 0.16 V, at the cost of a slightly higher on-resistance at slow (385 ohm).
+
+Shifter node above its well during the ramp
+   The switch gate was coupled up through the switch's gate-drain capacitance while the shifter PMOS bodies sat on VPUMP, 0.48 V forward. The shifter PMOS bodies moved to the switched well, and the bias is now at most 0.06 V.
+
+Turn-on delay of only 3.7 ns at slow
+   The pull-up must turn on after both halves have parked. The delay NMOS length went from 4 to 8 um, giving 7.0 to 8.4 ns.
+
+Test logic and co-simulation
+----------------------------
+
+Reset from time zero never reached the logic
+   Icarus takes d_cosim's inputs at time zero before any process waits on them, so a RST_N held low from the start gave no edge and the outputs stayed unknown until the first clock. The wrapper ORs a 10 ps start pulse into the reset input of the logic, on the digital side only.
+
+d_cosim time warnings
+   With a 1 ps delay d_cosim reported that XSPICE time was behind its own. A delay of 10 ps removes the warning.
+
+Benches
+-------
+
+Power-up from a failed operating point
+   With every source at 0 V the operating point has floating gates and capacitor nodes, and the failed solution started VPUMP near -1.2 V, which showed up as 0.8 V of false forward bias. The function bench starts every node at 0 V (uic), as a real power-up does.
+
+Ideal load below ground
+   A 50 uA current sink pulled VOUT and VPUMP to -0.4 V while the supply ramped and the pump was parked, which forward-biased the wells. The benches that start from power-up use a resistor that draws 50 uA at 1.9 VIN.
+
+Start of a pre-charged run counted as stress
+   The restart bench measured 2.0 V and 0.96 V of forward bias in its first 15 ns, while the pre-charged nodes settled, and nothing during the reset itself. Its stress window starts at 200 ns.
+
+Measurements run twice
+   ngspice evaluated the deck's .meas lines after the control block's transient and again at its end, where the second pass failed the derived figures. The decks with a control block end it with quit.
+
+A probe of a net that does not exist
+   A probe of a misnamed pull-up net created a floating node, and the operating point failed. The probe uses the schematic's net name.

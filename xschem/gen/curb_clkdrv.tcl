@@ -1,0 +1,15 @@
+# Plate clock driver chain
+
+ipin IN
+opin OUT
+iopin VDRV
+iopin VSS
+
+lv_pmos MP1 S1 IN VDRV VDRV w=1.4 {light load on CLKA}
+lv_nmos MN1 S1 IN VSS VSS w=0.6 {light load on CLKA}
+lv_pmos MP2 S2 S1 VDRV VDRV w=5 {taper about 3}
+lv_nmos MN2 S2 S1 VSS VSS w=2 {taper about 3}
+lv_pmos MP3 S3 S2 VDRV VDRV w=20 ng=4 {taper about 4}
+lv_nmos MN3 S3 S2 VSS VSS w=8 ng=2 {taper about 4}
+lv_pmos MP4 OUT S3 VDRV VDRV w=75 ng=10 {about 50 ohm at slow, plate edge near 100 ps}
+lv_nmos MN4 OUT S3 VSS VSS w=30 ng=5 {about 50 ohm at slow, plate edge near 100 ps}

@@ -1,0 +1,34 @@
+# Pgood divider
+
+iopin VOUT
+iopin TAP
+iopin VSS
+
+passive_units u
+
+set units 19
+set tap 6
+set vout 1.9
+
+# Name the node above a unit, with TAP at the tap
+proc node {index} {
+    global units tap
+    if {$index == 0} {
+        return VSS
+    }
+    if {$index == $units} {
+        return VOUT
+    }
+    if {$index == $tap} {
+        return TAP
+    }
+    return n$index
+}
+
+heading [format {%d equal rhigh units, tap %d units above VSS (%.3f V at %.3f V)} \
+    $units $tap [expr {$vout * $tap / $units}] $vout]
+
+for {set unit 1} {$unit <= $units} {incr unit} {
+    set note [expr {$unit == 1 ? "63 kohm unit, 2 um wide so tap sigma stays near 1 mV" : ""}]
+    rhigh R$unit [node $unit] [node [expr {$unit - 1}]] w=2 l=91 $note
+}

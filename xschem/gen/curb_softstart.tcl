@@ -1,0 +1,26 @@
+# Soft-start header for VDRV
+
+ipin EN
+iopin VIN
+iopin VDRV
+iopin VSS
+
+heading {Enable inverter}
+lv_pmos MIP ENB EN VIN VIN w=1 {drives the kick cap}
+lv_nmos MIN ENB EN VSS VSS w=0.5 {minimum}
+
+heading {Header with Miller ramp}
+lv_pmos MH VDRV GH VIN VIN w=100 ng=10 {header, about 30 ohm when fully on}
+lv_pmos MOFF GH EN VIN VIN w=1 {turns header off at once}
+lv_nmos MON GR EN VSS VSS w=1 {no static current while parked}
+rppd RG GH GR w=0.5 l=223.5 {about 115 kohm, rppd for a small spread, sets the ramp current}
+cmim CM GH VDRV w=44.6 {3 pF Miller cap, ramp near 0.6 us at tt}
+cmim CK GH ENB w=29.9 {1.35 pF kick, takes GH near the header threshold at once}
+
+heading {Rail decoupling}
+cmim CD1 VDRV VSS w=36.5 {2 pF unit, charge for plate edges}
+cmim CD2 VDRV VSS w=36.5 {2 pF unit, charge for plate edges}
+
+heading {Slow discharge while parked}
+rppd RD VDRV DR w=0.5 l=49 {about 25 kohm, rppd, discharge tau 180 to 230 ns}
+lv_nmos MDIS DR ENB VSS VSS w=1 {switch only, RD sets tau}
