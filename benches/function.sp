@@ -1,9 +1,9 @@
-* CURB function bench: power-up of the whole macro with its logic, 3.4 us simulated
+* CURB function bench: power-up of the whole macro with its logic, 3.8 us simulated
 * CPU: to be measured
 
 * VIN ramps from 0 in 1 us with the load connected, and reset is released at 1 us.
 .param vin_start=0 vin_ramp=1u clk_start=0.2u skew_ns=0
-.param stress_from=0 stress_to=3.4u
+.param stress_from=0 stress_to=3.8u
 .include $ROOT/benches/curb_stimulus.inc
 .include $ROOT/spice/curb_pump.spice
 .include $ROOT/spice/curb_analog.spice
@@ -25,15 +25,15 @@ csdo_load sdo 0 50f
 
 * Start every node at 0 V, as at a real power-up. With all sources at 0 the operating
 * point has floating gates and capacitor nodes, and a failed one leaves VPUMP near -1.2 V.
-.tran 20p 3.4u uic
+.tran 20p 3.8u uic
 .save v(vin) v(vout) v(pgood) v(pump_en) v(pull_en) v(xdut.vpump) v(xdut.xpump.p1) v(xdut.xpump.p2)
 + v(xdut.xpump.xcore.gn1) v(xdut.xpump.xcore.gn2) v(xdut.xpump.xcore.gp1) v(xdut.xpump.xcore.gp2)
 + v(xdut.xpump.plate1) v(xdut.xpump.plate2) v(xdut.xpullup.well)
 
 * output over the last 5 cycles, counted only with PGOOD high at the end
-.meas tran vout_end avg v(vout) from=3.3u to=3.4u
-.meas tran vin_end avg v(vin) from=3.3u to=3.4u
-.meas tran pgood_end find v(pgood) at=3.4u
+.meas tran vout_end avg v(vout) from=3.7u to=3.8u
+.meas tran vin_end avg v(vin) from=3.7u to=3.8u
+.meas tran pgood_end find v(pgood) at=3.8u
 .meas tran ratio param='pgood_end > 0.5*vin_end ? vout_end/vin_end : 0'
 
 .include $ROOT/benches/curb_stress.meas

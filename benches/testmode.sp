@@ -1,8 +1,8 @@
-* CURB test-mode bench: power-up, then one TEST restart read through SDO, 4.8 us simulated
+* CURB test-mode bench: power-up, then one TEST restart read through SDO, 5.2 us simulated
 * CPU: to be measured
 
 .param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0
-.param stress_from=0 stress_to=4.8u
+.param stress_from=0 stress_to=5.2u
 .include $ROOT/benches/curb_stimulus.inc
 .include $ROOT/spice/curb_pump.spice
 .include $ROOT/spice/curb_analog.spice
@@ -29,7 +29,7 @@ csdo_load sdo 0 50f
 .include $ROOT/benches/curb_stress.meas
 
 .control
-tran 20p 4.8u
+tran 20p 5.2u
 
 * restart edge and PGOOD rise on the transistors
 meas tran t_restart when v(pump_en)=0.6 rise=2

@@ -11,10 +11,10 @@ xdrv1 CLKA1 PLATE1 VDRV VSS curb_clkdrv
 xdrv2 CLKA2 PLATE2 VDRV VSS curb_clkdrv
 
 * driver rail
-xsoft PUMP_EN VIN VDRV VSS curb_softstart
+xsoft PUMP_EN VIN VDRV PARK VSS curb_softstart
 
 * switches, flying caps and filter
-xcore P1 P2 CLKN1 CLKN2 CLKP1 CLKP2 VIN VPUMP VSS curb_pump_core
+xcore P1 P2 CLKN1 CLKN2 CLKP1 CLKP2 PARK VIN VPUMP VSS curb_pump_core
 xfly PLATE1 P1 PLATE2 P2 VSS curb_flycap
 xfilt VPUMP VOUT VSS curb_filter
 
@@ -30,6 +30,7 @@ cwclkn2 CLKN2 VSS 20f
 cwclkp1 CLKP1 VSS 20f
 cwclkp2 CLKP2 VSS 20f
 cwvdrv VDRV VSS 100f
+cwpark PARK VSS 20f
 cwvpump VPUMP VSS 100f
 
 .ends curb_pump
