@@ -65,3 +65,6 @@ Measurements run twice
 
 A probe of a net that does not exist
    A probe of a misnamed pull-up net created a floating node, and the operating point failed. The probe uses the schematic's net name.
+
+Function and test-mode runs too short for the slow corner
+   At slow the function run ended with VOUT at 1.92 VIN but PGOOD still low, and the test-mode run ended before DONE. The comparator takes about 0.33 to 0.42 us from VOUT crossing 1.90 V to PGOOD, with VOUT ramping at 1 V/us (a development run of the divider and comparator alone at each corner), because its first stage runs on about 1.2 uA. The function run now lasts 3.8 us and the test-mode run 5.2 us.
