@@ -1,17 +1,17 @@
-* CURB test-mode bench: power-up, then one TEST restart read through SDO, 5.2 us simulated
+* CURB test-mode bench: power-up, then one TEST restart read through SDO, 5.4 us simulated
 * CPU: to be measured
 
-.param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0
-.param stress_from=0 stress_to=5.2u
+.param vin_start=0 vin_ramp=200n clk_start=2n skew_ns=0
+.param stress_from=0 stress_to=5.4u
 .include $ROOT/benches/curb_stimulus.inc
 .include $ROOT/spice/curb_pump.spice
 .include $ROOT/spice/curb_analog.spice
 .include $ROOT/spice/curb_logic.spice
 
-* tester inputs through 1 kohm: reset released at 40 ns, TEST raised on the running pump at 2.3 us
-vrst_n rst_n_src 0 pwl(0 0 40n 0 40.1n {vdd})
+* VIN ramps from 0 in 200 ns, reset is released at 240 ns, and TEST rises on the running pump at 2.5 us.
+vrst_n rst_n_src 0 pwl(0 0 240n 0 240.1n {vdd})
 rrst_n rst_n_src rst_n 1k
-vtest test_src 0 pwl(0 0 2.3u 0 2.3001u {vdd})
+vtest test_src 0 pwl(0 0 2.5u 0 2.5001u {vdd})
 rtest test_src test 1k
 
 xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
@@ -29,7 +29,9 @@ csdo_load sdo 0 50f
 .include $ROOT/benches/curb_stress.meas
 
 .control
-tran 20p 5.2u
+* Start every node at 0 V, as at a real power-up. The operating point of the
+* whole macro with its logic fails at slow and leaves the bridges alternating.
+tran 20p 5.4u uic
 
 * restart edge and PGOOD rise on the transistors
 meas tran t_restart when v(pump_en)=0.6 rise=2

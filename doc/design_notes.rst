@@ -13,7 +13,10 @@ Soft-start ramp spread over the corners
    The ramp took 0.27 us at fast and 1.0 us at slow, because the rhigh resistors that set it move by about 25% with corner and temperature. The fast ramp forward-biased the wells by 0.45 V. The ramp and discharge resistors are rppd, which narrows the ramp to 0.37 to 0.77 us.
 
 Forward bias on a restart depends on the parked Mp gate
-   If GP sits near VPUMP when the pump restarts, Mp conducts only once P is a threshold above VPUMP, so the pump node forward-biases its p+ into the VPUMP well (0.63 to 0.89 V). A weak hv keeper from GP to CLKP and a weak lv diode from VPUMP to GP park GP low. At the slow corner GP was still at 0.75 V after a 64-cycle park, which gave 0.59 V of forward bias.
+   If GP sits near VPUMP when the pump restarts, Mp conducts only once P is a threshold above VPUMP, so the pump node forward-biases its p+ into the VPUMP well (0.63 to 0.89 V). A weak hv keeper from GP to CLKP and a weak lv diode from VPUMP to GP park GP low. At the slow corner GP was still at 0.75 to 0.84 V after a 64-cycle park, which gave 0.59 V of forward bias, because the VIN-gated keeper is almost off at -40 C and GP only falls by the CLKP swing as VDRV decays. The soft start now gives a PARK signal, the NOR of its enable and VDRV, which rises about 215 ns after pump_en falls, when VPUMP is within 5 mV of VIN. PARK turns on an hv NMOS from each GP to ground, so GP is about 5 mV at every restart, and the slow restart dropped to 0.23 V in a development park-and-restart run.
+
+VDRV floor of 25 mV at fast
+   About 1 uA of header leakage at 105 C held VDRV at 24.6 mV across the 25 kohm discharge resistor at the end of the pull, against 20 mV. PARK also turns on a clamp from VDRV to ground once VDRV is below about 0.3 to 0.45 V, so VDRV reaches 0.4 mV at fast, and the discharge time constant above the clamp stays at 170 to 220 ns.
 
 Comparator and divider
 ----------------------
@@ -32,6 +35,9 @@ On-resistance of 695 ohm at slow
 
 Well forward-biased during the power-up ramp
    Below the hv threshold the well charged only through the switch's own drain junction, 0.37 to 0.39 V forward at slow. A 0.5 pF MIM from VIN to the well drags it up with the ramp, giving 0.12 to 0.16 V, at the cost of a slightly higher on-resistance at slow (385 ohm).
+
+Well lagging VPUMP as the pump starts
+   With the switch off, only the VIN-gated well switch joined the well to VPUMP, so the well lagged a rising VPUMP by an hv threshold, 0.425 V at tt and 0.50 V at slow in the startup bench. An hv PMOS from VPUMP to the well, gated by the shifter node that is low while the switch is off, lets the well follow VPUMP. At full width it dragged the well down when the load pulled VPUMP below VIN before the pump caught up (0.38 V at slow), so it is long (0.5/1.5 um): it follows the pump's rise but not a droop. The startup bench now shows at most 0.29 V on the pull-up well.
 
 Shifter node above its well during the ramp
    The switch gate was coupled up through the switch's gate-drain capacitance while the shifter PMOS bodies sat on VPUMP, 0.48 V forward. The shifter PMOS bodies moved to the switched well, and the bias is now at most 0.06 V.
@@ -59,6 +65,9 @@ Ideal load below ground
 
 Start of a pre-charged run counted as stress
    The restart bench measured 2.0 V and 0.96 V of forward bias in its first 15 ns, while the pre-charged nodes settled, and nothing during the reset itself. Its stress window starts at 200 ns.
+
+Bridges alternating in the test-mode operating point
+   With the pull-up's new well device the operating point of the whole macro failed at slow, and the logic's input bridge on PGOOD alternated with the analog solution until ngspice gave up. The test-mode bench now starts from a 200 ns supply ramp with every node at 0 V, as the function bench does, so no operating point is solved. Separate bridge thresholds (0.4 and 0.6 of the rail) were tried first and are not used: an input between them reads as unknown, Verilog counts 0 to x and x to 1 as two rising edges, and the logic ran at twice the clock rate with a 32-cycle pull.
 
 Measurements run twice
    ngspice evaluated the deck's .meas lines after the control block's transient and again at its end, where the second pass failed the derived figures. The decks with a control block end it with quit.

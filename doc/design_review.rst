@@ -37,7 +37,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Make target ``clockloss``, whose recorded result is in the README.
    * - VIN ramping from 0 at -40 C forward-biases the pull-up's own well below the hv threshold.
      - low
-     - Two cross-coupled hv PMOS put the pull-up's n-well on the higher of VIN and VPUMP.
+     - Two cross-coupled hv PMOS put the pull-up's n-well on the higher of VIN and VPUMP, a MIM from VIN drags the well up with the ramp, and a long hv PMOS lets it follow VPUMP when the pump starts.
      - Row function_fwd, from the VIN ramp with the load connected.
    * - The whole run with its faults was estimated at 15 to 40 minutes on 8 cores.
      - medium

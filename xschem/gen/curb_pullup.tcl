@@ -18,6 +18,9 @@ hv_pmos M2 well VPUMP VIN well w=4 l=0.45 {well to VIN while VIN is
 hv_pmos M3 well VIN VPUMP well w=4 l=0.45 {well to VPUMP while the pump runs}
 hv_pmos M12 well gate VPUMP well w=0.5 l=1 {holds the well on VPUMP
     while the switch is on}
+hv_pmos M13 well hold VPUMP well w=0.5 l=1.5 {well to VPUMP while the switch is off,
+    long so that the well lags a VPUMP
+    droop below VIN}
 cmim C3 VIN well w=18 {drags the well up with a fast VIN
     ramp while M2 is below threshold}
 capa C2 well VSS 60f {estimate, n-well to substrate,

@@ -27,8 +27,6 @@ foreach half {1 2} {
     # park keepers
     hv_nmos MKP$half GP$half VIN CLKP$half VSS w=0.3 l=5 {hv keeper, a few uA, GP follows CLKP in a long park}
     lv_pmos MDP$half GP$half GP$half VPUMP VPUMP w=0.15 l=10 {weak diode, parks GP one threshold below VPUMP}
-    hv_nmos MKG$half GP$half PARK VSS VSS w=0.5 l=0.45 {
-        grounds GP once VDRV has drained, so Mp conducts from the first restart edge.
-        PARK only rises after the pull has taken VPUMP to VIN, so Mp sees at most VIN.
-    }
+    hv_nmos MKG$half GP$half PARK VSS VSS w=0.5 l=0.45 {grounds GP once VDRV has drained, so Mp conducts from the first restart edge.
+        PARK only rises after the pull has taken VPUMP to VIN, so Mp sees at most VIN.}
 }

@@ -31,7 +31,5 @@ lv_pmos MCP1 PARKM EN VIN VIN w=0.5 {series pull-up}
 lv_pmos MCP2 PARK VDRV PARKM VIN w=0.15 l=1 {weak, trips near 0.3 to 0.45 V}
 lv_nmos MCN1 PARK EN VSS VSS w=0.5 {releases the clamp at once on enable}
 lv_nmos MCN2 PARK VDRV VSS VSS w=1 {strong, low trip}
-lv_nmos MCL VDRV PARK VSS VSS w=1 {
-    grounds VDRV after the RD discharge has done its part.
-    The header leaks about 1 uA at 105 C, which would hold VDRV near 25 mV across RD.
-}
+lv_nmos MCL VDRV PARK VSS VSS w=1 {grounds VDRV after the RD discharge has done its part.
+    The header leaks about 1 uA at 105 C, which would hold VDRV near 25 mV across RD.}

@@ -40,13 +40,17 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SI
 
 | Path | What it holds |
 |---|---|
-| `xschem/` | Leaf cells as xschem schematics, one block a file |
+| `xschem/` | Leaf cells as xschem schematics, one block a file, typed out by `make schematics` from their descriptions in `xschem/gen/` |
 | `spice/` | Hand-written SPICE levels above the leaves (`curb_pump`, `curb_analog`) and the co-simulation wrapper of the logic (`curb_logic`) |
 | `rtl/` | The test logic in SystemVerilog |
 | `benches/` | ngspice decks that `signoff` runs, with their shared stimulus and stress measurements |
 | `tests/` | The logic testbench, planted faults and test inputs |
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the list of open items |
 | `doc/` | Design review and design notes |
+
+## Schematics
+
+Each leaf cell is described in a short Tcl file in `xschem/gen/`, which lists its ports and its devices with their sizes and the reason for each size, much like a netlist. `make schematics` types these out as xschem schematics, with every device on a grid and every pin joined by a net label, and `make netlist` turns the schematics into SPICE with xschem. The schematics are generated, so edit the description and run `make schematics`; `make test` fails when a committed schematic differs from its description. Every MOS carries its junction areas and perimeters, matched devices are separate instances so that each draws its own mismatch, and the estimated wire loads and the MIM bottom-plate parasitics that the kit's model lacks are plain capacitors labelled as estimates.
 
 ## Operation
 
