@@ -1,5 +1,5 @@
 * CURB restart bench: reset on a running pump at 50 uA, 1.5 us simulated
-* CPU: to be measured
+* CPU: about 60 to 80 s a phase a corner, one ngspice thread, measured in a whole sign-off run
 
 .param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0
 * Stress is measured from 200 ns, after the pre-charged start has settled.

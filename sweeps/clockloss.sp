@@ -1,5 +1,5 @@
 * CURB clock-loss run: clocks stopped for 3 us under reset at 50 uA, 5.6 us simulated
-* CPU: to be measured
+* CPU: about 7 minutes at tt, one ngspice thread
 
 .param stress_from=200n stress_to=5.6u
 

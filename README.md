@@ -21,7 +21,38 @@ DONE,SDO <-+-----------+   VREF ------->| 5T  |   | rhigh   |
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (the leaf cells as transistors from their xschem netlists, with estimated wire loads) in the run `signoff run signoff/curb.toml` of the committed tree, as its report (build/signoff/curb/report.json) gives it. No block is drawn yet, so no figure comes from an extracted layout, although the rows marked "extracted" ask for one.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Filtered ripple at 50 uA (extracted) | at most 8 mV | 0.56 mV | 0.63 mV | 0.79 mV | met on the schematic |
+| Ripple, stretch | at most 3 mV | 0.56 mV | 0.63 mV | 0.79 mV | met on the schematic |
+| VOUT/VIN at 50 uA (extracted) | at least 1.80 | 1.947 | 1.939 | 1.948 | met on the schematic |
+| VOUT/VIN at 50 uA, stretch | at least 1.88 | 1.947 | 1.939 | 1.948 | met on the schematic |
+| VOUT/VIN, divider only, clkin2 1 ns early and late (extracted) | at least 1.95 | 1.988 | 1.988 | 1.986 | met on the schematic |
+| Start-up to within 2% at 50 uA | at most 2 us | 0.75 us | 0.96 us | 0.54 us | met |
+| Input power at 50 uA, without the logic's share | at most 0.6 mW | 0.263 mW | | | met |
+| PGOOD rising trip, mean and 3 sigma of 40 samples | 1.825 to 1.975 V | 1.885 to 1.914 V | 1.885 to 1.914 V | 1.884 to 1.915 V | met |
+| Whole macro from power-up, VOUT/VIN with PGOOD high | at least 1.80 | 1.945 | 1.938 | 1.946 | met |
+| Test count against the restart-to-PGOOD time | at most 2 cycles | 0.60 | 0.40 | 0.67 | met |
+| Model VOUT against the transistors | at most 15 mV | | | | not built |
+| Logic bench, setup and hold slack, routing | | | | | not built |
+
+The project's own rows hold the device stress. The lv figure is the largest gate-source, gate-drain or drain-source voltage of the pump core's lv devices, and the forward figure is the largest forward bias of a p+ to n-well or n+ to substrate junction.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| lv stress, settled at 50 uA | at most 1.32 V | 1.19 V | 1.14 V | 1.24 V | met |
+| lv stress, settled with skew | at most 1.32 V | 1.21 V | 1.17 V | 1.27 V | met |
+| lv stress in start-up, power-up, test restart and reset | at most 1.65 V | 1.43 V | 1.35 V | 1.43 V | met |
+| Forward bias in start-up | at most 0.4 V | 0.270 V | 0.478 V | 0.394 V | missed at slow, pending |
+| Forward bias in power-up, test restart and reset | at most 0.4 V | 0.291 V | 0.292 V | 0.391 V | met |
+
+The count in test mode read 44, 57 and 30 cycles at tt, slow and fast, against 43.4, 56.6 and 29.3 cycles measured from the restart to the PGOOD rise.
+
+A clock loss under reset was run by `make clockloss` (clocks stopped for 3 us with RST_N low at 50 uA, tt, schematic). VOUT stayed at 1.176 V or more with VIN at 1.20 V, the largest forward bias was 0.279 V and the largest lv stress 1.30 V. The run is not part of CI.
+
+The last line of the CI run is `SIGNOFF OPEN`: every failure in it is listed in `signoff/pending`, with its reason.
 
 ## Set-up and use
 
