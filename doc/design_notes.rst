@@ -77,3 +77,9 @@ A probe of a net that does not exist
 
 Function and test-mode runs too short for the slow corner
    At slow the function run ended with VOUT at 1.92 VIN but PGOOD still low, and the test-mode run ended before DONE. The comparator takes about 0.33 to 0.42 us from VOUT crossing 1.90 V to PGOOD, with VOUT ramping at 1 V/us (a development run of the divider and comparator alone at each corner), because its first stage runs on about 1.2 uA. The function run now lasts 3.8 us and the test-mode run 5.2 us.
+
+Open failures
+-------------
+
+Forward bias of the Mp gates in the slow start-up
+   In the startup bench at slow each GP rises 0.478 V above VPUMP about 390 ns after pump_en, during the soft-start ramp, against the 0.4 V row (0.270 V at tt and 0.394 V at fast). Two rounds on the Mp gate keeper, the weak keeper and diode and then the PARK ground, did not move it (0.45 to 0.46 V before them), and its cause is not found yet. The row is listed in signoff/pending with this figure.
