@@ -82,4 +82,4 @@ Open failures
 -------------
 
 Forward bias of the Mp gates in the slow start-up
-   In the startup bench at slow each GP rises 0.478 V above VPUMP about 390 ns after pump_en, during the soft-start ramp, against the 0.4 V row (0.270 V at tt and 0.394 V at fast). Two rounds on the Mp gate keeper, the weak keeper and diode and then the PARK ground, did not move it (0.45 to 0.46 V before them), and its cause is not found yet. The row is listed in signoff/pending with this figure.
+   In the startup bench at slow each GP rises 0.478 V above VPUMP about 400 ns after pump_en, during the soft-start ramp, against the 0.4 V row (0.270 V at tt and 0.394 V at fast). Two rounds on the Mp gate keeper, the weak keeper and diode and then the PARK ground, did not move it (0.45 to 0.46 V before them). A waveform of the same deck at slow shows the cause: once the pull-up is released, the bench's 50 uA current sink takes VOUT and VPUMP from VIN (1.14 V) down to 0.71 V before the ramping pump can deliver 50 uA, while GP stays near VIN. The function and test-mode benches load VOUT with a resistor and stay at 0.28 V at slow. The fix must keep VPUMP at VIN until the pump can carry the load, for example by holding the pull-up on through the first part of the ramp, and changes the start-up sequence, so it is not made yet. The row is listed in signoff/pending with this figure.
