@@ -26,9 +26,7 @@ csdo_load sdo 0 50f
 * Start every node at 0 V, as at a real power-up. With all sources at 0 the operating
 * point has floating gates and capacitor nodes, and a failed one leaves VPUMP near -1.2 V.
 .tran 20p 3.8u uic
-.save v(vin) v(vout) v(pgood) v(pump_en) v(pull_en) v(xdut.vpump) v(xdut.xpump.p1) v(xdut.xpump.p2)
-+ v(xdut.xpump.xcore.gn1) v(xdut.xpump.xcore.gn2) v(xdut.xpump.xcore.gp1) v(xdut.xpump.xcore.gp2)
-+ v(xdut.xpump.plate1) v(xdut.xpump.plate2) v(xdut.xpullup.well)
+.save v(vout) v(pgood) v(pump_en) v(pull_en)
 
 * output over the last 5 cycles, counted only with PGOOD high at the end
 .meas tran vout_end avg v(vout) from=3.7u to=3.8u

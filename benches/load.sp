@@ -20,10 +20,7 @@ iload vout 0 50u
 .ic v(vout)={1.9*vdd} v(xdut.vpump)={1.92*vdd}
 
 .tran 20p 1.2u
-.save v(vin) v(vout) v(xdut.vpump) v(xdut.xpump.p1) v(xdut.xpump.p2)
-+ v(xdut.xpump.xcore.gn1) v(xdut.xpump.xcore.gn2) v(xdut.xpump.xcore.gp1) v(xdut.xpump.xcore.gp2)
-+ v(xdut.xpump.plate1) v(xdut.xpump.plate2) v(xdut.xpullup.well)
-+ v(vsupply) v(clk1_src) v(clk2_src) i(vsupply) i(vclk1) i(vclk2)
+.save v(vout) v(vsupply) v(clk1_src) v(clk2_src) i(vsupply) i(vclk1) i(vclk2)
 
 * output over the last 20 cycles
 .meas tran vout_avg avg v(vout) from=0.8u to=1.2u

@@ -21,9 +21,7 @@ iload vout 0 50u
 .ic v(vout)={1.9*vdd} v(xdut.vpump)={1.92*vdd}
 
 .tran 20p 1.5u
-.save v(vin) v(vout) v(xdut.vpump) v(xdut.xpump.p1) v(xdut.xpump.p2)
-+ v(xdut.xpump.xcore.gn1) v(xdut.xpump.xcore.gn2) v(xdut.xpump.xcore.gp1) v(xdut.xpump.xcore.gp2)
-+ v(xdut.xpump.plate1) v(xdut.xpump.plate2) v(xdut.xpullup.well)
+.save v(vout)
 
 * output pulled to the supply by the end
 .meas tran vout_end find v(vout) at=1.5u

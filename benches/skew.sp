@@ -19,9 +19,7 @@ xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
 .ic v(vout)={1.85*vdd} v(xdut.vpump)={1.85*vdd}
 
 .tran 20p 1.0u
-.save v(vin) v(vout) v(xdut.vpump) v(xdut.xpump.p1) v(xdut.xpump.p2)
-+ v(xdut.xpump.xcore.gn1) v(xdut.xpump.xcore.gn2) v(xdut.xpump.xcore.gp1) v(xdut.xpump.xcore.gp2)
-+ v(xdut.xpump.plate1) v(xdut.xpump.plate2) v(xdut.xpullup.well)
+.save v(vout)
 
 * settled output, or 0 while it still moves more than 2 mV in 200 ns
 .meas tran vout_end avg v(vout) from=0.8u to=1.0u

@@ -17,9 +17,7 @@ xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
 iload vout 0 50u
 
 .ic v(vout)={vdd} v(xdut.vpump)={vdd}
-.save v(vin) v(vout) v(pump_en) v(xdut.vpump) v(xdut.xpump.p1) v(xdut.xpump.p2)
-+ v(xdut.xpump.xcore.gn1) v(xdut.xpump.xcore.gn2) v(xdut.xpump.xcore.gp1) v(xdut.xpump.xcore.gp2)
-+ v(xdut.xpump.plate1) v(xdut.xpump.plate2) v(xdut.xpullup.well)
+.save v(vout) v(pump_en)
 
 .include $ROOT/benches/curb_stress.meas
 

@@ -22,9 +22,7 @@ rload vout 0 {1.9*vdd/50u}
 cdone_load done 0 50f
 csdo_load sdo 0 50f
 
-.save v(vin) v(vout) v(pgood) v(pump_en) v(pull_en) v(done) v(sdo) v(xdut.vpump) v(xdut.xpump.p1) v(xdut.xpump.p2)
-+ v(xdut.xpump.xcore.gn1) v(xdut.xpump.xcore.gn2) v(xdut.xpump.xcore.gp1) v(xdut.xpump.xcore.gp2)
-+ v(xdut.xpump.plate1) v(xdut.xpump.plate2) v(xdut.xpullup.well)
+.save v(vout) v(pgood) v(pump_en) v(pull_en) v(done) v(sdo)
 
 .include $ROOT/benches/curb_stress.meas
 

@@ -36,9 +36,7 @@ cdone_load done 0 50f
 csdo_load sdo 0 50f
 
 .tran 20p 5.6u
-.save v(vin) v(vout) v(pump_en) v(pull_en) v(xdut.vpump) v(xdut.xpump.p1) v(xdut.xpump.p2)
-+ v(xdut.xpump.xcore.gn1) v(xdut.xpump.xcore.gn2) v(xdut.xpump.xcore.gp1) v(xdut.xpump.xcore.gp2)
-+ v(xdut.xpump.plate1) v(xdut.xpump.plate2) v(xdut.xpullup.well)
+.save v(vout) v(pump_en) v(pull_en)
 
 * output while the clocks are stopped
 .meas tran vout_stopped_min min v(vout) from=2.4u to=5.3u
