@@ -63,7 +63,7 @@ bash .ci/setup && make tt
 bash .ci/setup && make test
 ```
 
-`make signoff` runs the whole sign-off of `signoff/curb.toml`, and `bash .ci/run` is what CI runs. A whole CI run, from a fresh clone with an empty HOME, took 497 s on 8 cores. The project needs these tools, all of which are on the machine image: `signoff` (the sign-off command), ngspice 45 with XSPICE and its `ivlng` co-simulation library, xschem, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, GNU Make and Tcl. `.ci/setup` installs Make, rsync, Tcl, git and patch from Debian where they are missing, and stops if a design tool or the kit is missing.
+`make signoff` runs the whole sign-off of `signoff/curb.toml`, and `bash .ci/run` is what CI runs. A whole CI run, from a fresh clone with an empty HOME, took 571 s on 8 cores. The project needs these tools, all of which are on the machine image: `signoff` (the sign-off command), ngspice 45 with XSPICE and its `ivlng` co-simulation library, xschem, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, GNU Make and Tcl. `.ci/setup` installs Make, rsync, Tcl, git and patch from Debian where they are missing, and stops if a design tool or the kit is missing.
 
 Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
