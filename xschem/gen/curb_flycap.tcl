@@ -14,5 +14,4 @@ foreach half {1 2} {
     for {set unit 1} {$unit <= $units} {incr unit} {
         cmim C${half}U$unit P$half PLATE$half w=40.8 "$unit_pf pF unit"
     }
-    capa CBP$half PLATE$half VSS 150f {estimate, Metal5 bottom plate to substrate}
 }
