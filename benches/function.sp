@@ -35,4 +35,5 @@ csdo_load sdo 0 50f
 .meas tran ratio param='pgood_end > 0.5*vin_end ? vout_end/vin_end : 0'
 
 .include $ROOT/benches/curb_stress.meas
+.include $ROOT/benches/curb_droop.meas
 .end

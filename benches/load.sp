@@ -16,8 +16,16 @@ rpull_en pull_en_src pull_en 1k
 xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
 iload vout 0 50u
 
-* start near the settled output to keep the run short
+* Tie every node to ground through 1 Tohm, so that the operating point converges.
+* Nodes reached only through off transistors, and floating gates behind the 55 mohm series
+* resistor of the kit's MIM model, otherwise leave the matrix singular. The tie leaks 1 pA/V.
+.option rshunt=1e12
+
+* Start from a converged operating point near the settled output, to keep the run short, with
+* both halves in pre-charge as before the first clock edge. Each pre-charge gate floats on its
+* cap, so it is set to its boosted level.
 .ic v(vout)={1.9*vdd} v(xdut.vpump)={1.92*vdd}
+.ic v(xdut.xpump.xcore.gn1)={1.9*vdd} v(xdut.xpump.xcore.gn2)={1.9*vdd}
 
 .tran 20p 1.2u
 .save v(vout) v(vsupply) v(clk1_src) v(clk2_src) i(vsupply) i(vclk1) i(vclk2)

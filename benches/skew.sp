@@ -15,8 +15,16 @@ rpull_en pull_en_src pull_en 1k
 
 xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
 
-* Start well below the 1.95 limit, so that only a working pump can reach it.
+* Tie every node to ground through 1 Tohm, so that the operating point converges.
+* Nodes reached only through off transistors, and floating gates behind the 55 mohm series
+* resistor of the kit's MIM model, otherwise leave the matrix singular. The tie leaks 1 pA/V.
+.option rshunt=1e12
+
+* Start from a converged operating point with both halves in pre-charge, as before the first
+* clock edge. Each pre-charge gate floats on its cap, so it is set to its boosted level.
+* VOUT starts well below the 1.95 limit, so that only a working pump can reach it.
 .ic v(vout)={1.85*vdd} v(xdut.vpump)={1.85*vdd}
+.ic v(xdut.xpump.xcore.gn1)={1.9*vdd} v(xdut.xpump.xcore.gn2)={1.9*vdd}
 
 .tran 20p 1.0u
 .save v(vout)

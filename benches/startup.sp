@@ -3,11 +3,14 @@
 
 .param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0
 .param stress_from=0 stress_to=3.0u
+* pre-charge gate level after a 64-cycle park, within 25 mV of VIN in the restart bench
+.param gn_parked={vdd}
 .include $ROOT/benches/curb_stimulus.inc
 .include $ROOT/spice/curb_pump.spice
 .include $ROOT/spice/curb_analog.spice
 
-* pull-up released at 100 ns, pump enabled one cycle later
+* PULL_EN released at 100 ns, pump enabled one cycle later
+* PULL_HOLD then keeps the pull-up on until VDRV can carry the load.
 vpull_en pull_en_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 rpull_en pull_en_src pull_en 1k
 vpump_en pump_en_src 0 pwl(0 0 120n 0 120.1n {vdd})
@@ -16,10 +19,19 @@ rpump_en pump_en_src pump_en 1k
 xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
 iload vout 0 50u
 
-.ic v(vout)={vdd} v(xdut.vpump)={vdd}
-.save v(vout) v(pump_en)
+* Tie every node to ground through 1 Tohm, so that the operating point converges.
+* Nodes reached only through off transistors, and floating gates behind the 55 mohm series
+* resistor of the kit's MIM model, otherwise leave the matrix singular. The tie leaks 1 pA/V.
+.option rshunt=1e12
+
+* Start from a converged operating point in the parked state that the pull leaves, with VPUMP
+* at VIN, VDRV and the Mp gates at ground and PARK high. The pre-charge gates float once VDRV
+* has drained, so they are set to the value that a 64-cycle park leaves.
+.ic v(xdut.xpump.xcore.gn1)={gn_parked} v(xdut.xpump.xcore.gn2)={gn_parked}
+.save v(vin) v(vout) v(pump_en)
 
 .include $ROOT/benches/curb_stress.meas
+.include $ROOT/benches/curb_droop.meas
 
 .control
 tran 20p 3.0u

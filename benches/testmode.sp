@@ -25,6 +25,7 @@ csdo_load sdo 0 50f
 .save v(vout) v(pgood) v(pump_en) v(pull_en) v(done) v(sdo)
 
 .include $ROOT/benches/curb_stress.meas
+.include $ROOT/benches/curb_droop.meas
 
 .control
 * Start every node at 0 V, as at a real power-up. The operating point of the

@@ -10,13 +10,34 @@ VPUMP drooped before the pump started
    With 50 uA on VOUT, VPUMP fell during the soft-start header's turn-on delay of about 130 ns, and the transfer wells were forward-biased by 0.77 V. A 1.35 pF kick capacitor from the inverted enable to the header gate removes the delay.
 
 Soft-start ramp spread over the corners
-   The ramp took 0.27 us at fast and 1.0 us at slow, because the rhigh resistors that set it move by about 25% with corner and temperature. The fast ramp forward-biased the wells by 0.45 V. The ramp and discharge resistors are rppd, which narrows the ramp to 0.37 to 0.77 us.
+   The ramp took 0.27 us at fast and 1.0 us at slow, because the rhigh resistors that set it move by about 25% with corner and temperature. The fast ramp forward-biased the wells by 0.45 V. The ramp and discharge resistors are rppd, which narrows the ramp to 0.37 to 0.77 us (before RG was lengthened, see below).
 
 Forward bias on a restart depends on the parked Mp gate
    If GP sits near VPUMP when the pump restarts, Mp conducts only once P is a threshold above VPUMP, so the pump node forward-biases its p+ into the VPUMP well (0.63 to 0.89 V). A weak hv keeper from GP to CLKP and a weak lv diode from VPUMP to GP park GP low. At the slow corner GP was still at 0.75 to 0.84 V after a 64-cycle park, which gave 0.59 V of forward bias, because the VIN-gated keeper is almost off at -40 C and GP only falls by the CLKP swing as VDRV decays. The soft start now gives a PARK signal, the NOR of its enable and VDRV, which rises about 215 ns after pump_en falls, when VPUMP is within 5 mV of VIN. PARK turns on an hv NMOS from each GP to ground, so GP is about 5 mV at every restart, and the slow restart dropped to 0.23 V in a development park-and-restart run.
 
 VDRV floor of 25 mV at fast
-   About 1 uA of header leakage at 105 C held VDRV at 24.6 mV across the 25 kohm discharge resistor at the end of the pull, against 20 mV. PARK also turns on a clamp from VDRV to ground once VDRV is below about 0.3 to 0.45 V, so VDRV reaches 0.4 mV at fast, and the discharge time constant above the clamp stays at 170 to 220 ns.
+   About 1 uA of header leakage at 105 C held VDRV at 24.6 mV across the 25 kohm discharge resistor at the end of the pull, against 20 mV. PARK also turns on a clamp from VDRV to ground once VDRV is below about 0.3 to 0.45 V, so VDRV reaches 5 mV at fast with the long clamp described below, and the discharge time constant above the clamp stays at 170 to 220 ns.
+
+VOUT drooped below VIN after the pull-up released
+   Until VDRV reaches about 0.55 V the gate boost cannot turn Mn and Mp on, so nothing replaced the charge that the 50 uA load took from Cf. In the startup bench VOUT fell from 1.14 V to 0.66 V at slow and from 1.20 V to 1.04 V at tt, and each Mp gate stood 0.48 V above its well at slow. The soft start now gives PULL_HOLD, the NOR of its inverted enable and VDRV, and the pull-up's delay stage is a NOR of PULL_EN and PULL_HOLD. The pull-up therefore turns on again a few nanoseconds after pump_en rises and stays on until VDRV passes about 0.55 V, so the release follows each corner's ramp. The largest fall of VOUT below VIN is now 60 to 72 mV, almost all of it the load current across the pull-up and Rf.
+
+Hold released too late at tt
+   The first hold NOR had a strong PMOS on VDRV, so it tripped near VIN less a PMOS threshold, 0.62 V at slow but 0.78 V at tt. By then the pump was already pushing current back through the pull-up, and at the release VPUMP jumped and P rose 0.46 V above VPUMP. The two VDRV devices of the NOR are now balanced (1.5/1 PMOS, 0.5/1 NMOS), which puts the trip between the thresholds, near 0.55 V at every corner.
+
+Hold signal merged with the shifter node
+   The new pull-up input was first called HOLD. SPICE ignores case, so it became the same net as the level shifter's internal node hold, and the signal never rose above 0.16 V. It is now PULL_HOLD.
+
+P above VPUMP in the fast ramp
+   With VPUMP held at VIN until the hand-over, the fast corner's 0.37 us ramp charged Cf so quickly that the transfer current put P 0.41 V above VPUMP. The ramp resistor RG went from 115 to 145 kohm, which gives 0.39 V at fast and lengthens the slow start-up to about 1.1 us.
+
+VDRV kicked below ground at enable
+   When pump_en rose, the kick capacitor took the header gate down and the Miller capacitor took VDRV with it, to -0.15 V at tt and -0.19 V at slow. A 0.9 pF capacitor from EN to VDRV returns that charge. A copy of the enable buffered from ENB came too late and left VDRV at -0.15 V. EN leads ENB, so VDRV now rises about 0.16 V first and goes no lower than -25 mV at slow.
+
+Gate clocks below ground when PARK rose
+   The stress probes on every junction showed that the park itself forward-biased junctions outside the pump core. When PARK grounded each Mp gate, the falling gate pulled CLKP 0.52 V below ground at slow through Csp, because nothing held CLKP once VDRV had drained. The strong VDRV clamp also pulled VDRV down faster than the gate clocks could follow, 0.37 V forward. Each clock generator now has NMOS holders on CLKN and CLKP that PARK turns on, and the clamp is a long device (0.5/2 um), so the reset bench at slow shows 0.29 V.
+
+Plates lifted above VDRV on the VIN ramp
+   In the function bench the plates rose with the pump nodes through the flying caps while VIN ramped and VDRV was clamped, and forward-biased the last PMOS drain of each plate driver into VDRV by 0.60 V at slow and 0.40 V at tt. Nothing held a plate while VDRV was at ground. Each plate driver now has an NMOS holder that PARK turns on, and the power-up at slow shows 0.04 V there.
 
 Comparator and divider
 ----------------------
@@ -78,8 +99,14 @@ A probe of a net that does not exist
 Function and test-mode runs too short for the slow corner
    At slow the function run ended with VOUT at 1.92 VIN but PGOOD still low, and the test-mode run ended before DONE. The comparator takes about 0.33 to 0.42 us from VOUT crossing 1.90 V to PGOOD, with VOUT ramping at 1 V/us (a development run of the divider and comparator alone at each corner), because its first stage runs on about 1.2 uA. The function run now lasts 3.8 us and the test-mode run 5.2 us.
 
+Operating point failing in the pre-charged and parked benches
+   The load, skew, startup and restart benches started from ngspice's transient fallback, and the startup bench began with P1 at 0.07 V and the Mp gates near VPUMP, a state that the real park never leaves. Two things made the matrix singular. The kit's MIM model puts a 55 mohm resistor in series with each capacitor, which swamps the leakage that alone sets a floating gate such as GN, and some nodes are reached only through off transistors (the pull-up's shifter node and the series nodes of the gate clocks). Setting those nodes with .ic or .nodeset did not help. Each of these benches now ties every node to ground through 1 Tohm (rshunt) and sets only the floating pre-charge gates, so the operating point converges and the remaining nodes are solved. Because a misnamed probe would then read 0 V instead of failing, the measurement tests also look up every probed name in the netlists.
+
+Stress measurements lost in decks with a control block
+   Without the save of the measured expressions (pa_00 upward), every stress measurement failed in the decks whose transient runs in a control block. The shared measurements save pa_00 to pa_39, which leaves room for a deck's own expressions.
+
 Open failures
 -------------
 
-Forward bias of the Mp gates in the slow start-up
-   In the startup bench at slow each GP rises 0.478 V above VPUMP about 400 ns after pump_en, during the soft-start ramp, against the 0.4 V row (0.270 V at tt and 0.394 V at fast). Two rounds on the Mp gate keeper, the weak keeper and diode and then the PARK ground, did not move it (0.45 to 0.46 V before them). A waveform of the same deck at slow shows the cause: once the pull-up is released, the bench's 50 uA current sink takes VOUT and VPUMP from VIN (1.14 V) down to 0.71 V before the ramping pump can deliver 50 uA, while GP stays near VIN. The function and test-mode benches load VOUT with a resistor and stay at 0.28 V at slow. The fix must keep VPUMP at VIN until the pump can carry the load, for example by holding the pull-up on through the first part of the ramp, and changes the start-up sequence, so it is not made yet. The row is listed in signoff/pending with this figure.
+Gate clock nodes above VDRV as the pump starts
+   The probes on the VDRV wells show a gate clock node standing above VDRV shortly after pump_en rises, while VDRV is still below a PMOS threshold. The test-mode bench gives 0.405 V at tt at the power-up start and 0.492 V at slow at the test restart, against the 0.4 V row, and the function bench gives 0.392 to 0.398 V. The likely source is the NOR's series node NORM, which the full-swing CLKA edges lift through the gate-drain capacitance of the CLKA-gated PMOS. Swapping the NOR's stack, so that the PLATE-gated PMOS sits at the rail and NORM only sees the VDRV-sized plate swing, is the fix to try next.

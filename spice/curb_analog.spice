@@ -3,10 +3,10 @@
 .subckt curb_analog VIN VSS VOUT CLKIN1 CLKIN2 VREF PUMP_EN PULL_EN PGOOD
 
 * pump path
-xpump VIN VSS VPUMP VOUT CLKIN1 CLKIN2 PUMP_EN curb_pump
+xpump VIN VSS VPUMP VOUT CLKIN1 CLKIN2 PUMP_EN PULL_HOLD curb_pump
 
 * restart pull-up
-xpullup PULL_EN VIN VPUMP VSS curb_pullup
+xpullup PULL_EN PULL_HOLD VIN VPUMP VSS curb_pullup
 
 * power-good sense
 xdivider VOUT TAP VSS curb_divider
@@ -20,5 +20,7 @@ cvref_wire VREF VSS 30f
 cpgood_wire PGOOD VSS 30f
 * VPUMP strap from the core to the pull-up, about 200 um of wide metal
 cvpump_wire VPUMP VSS 40f
+* PULL_HOLD runs beside the VPUMP strap from the soft start to the pull-up
+cpull_hold_wire PULL_HOLD VSS 20f
 
 .ends curb_analog

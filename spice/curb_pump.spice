@@ -1,17 +1,17 @@
 * CURB pump path
 
-.subckt curb_pump VIN VSS VPUMP VOUT CLKIN1 CLKIN2 PUMP_EN
+.subckt curb_pump VIN VSS VPUMP VOUT CLKIN1 CLKIN2 PUMP_EN PULL_HOLD
 
 * gate clocks
-xctrl1 CLKIN1 PUMP_EN PLATE1 CLKA1 CLKN1 CLKP1 VIN VDRV VSS curb_ctrlgen
-xctrl2 CLKIN2 PUMP_EN PLATE2 CLKA2 CLKN2 CLKP2 VIN VDRV VSS curb_ctrlgen
+xctrl1 CLKIN1 PUMP_EN PARK PLATE1 CLKA1 CLKN1 CLKP1 VIN VDRV VSS curb_ctrlgen
+xctrl2 CLKIN2 PUMP_EN PARK PLATE2 CLKA2 CLKN2 CLKP2 VIN VDRV VSS curb_ctrlgen
 
 * plate drivers
-xdrv1 CLKA1 PLATE1 VDRV VSS curb_clkdrv
-xdrv2 CLKA2 PLATE2 VDRV VSS curb_clkdrv
+xdrv1 CLKA1 PARK PLATE1 VDRV VSS curb_clkdrv
+xdrv2 CLKA2 PARK PLATE2 VDRV VSS curb_clkdrv
 
 * driver rail
-xsoft PUMP_EN VIN VDRV PARK VSS curb_softstart
+xsoft PUMP_EN VIN VDRV PARK PULL_HOLD VSS curb_softstart
 
 * switches, flying caps and filter
 xcore P1 P2 CLKN1 CLKN2 CLKP1 CLKP2 PARK VIN VPUMP VSS curb_pump_core

@@ -2,6 +2,7 @@
 
 ipin CLKIN
 ipin EN
+ipin PARK
 ipin PLATE
 opin CLKA
 opin CLKN
@@ -29,3 +30,8 @@ lv_pmos MNDP1 CLKP CLKA VDRV VDRV w=3 {takes Mp off ahead of the plate}
 lv_pmos MNDP2 CLKP PLATE VDRV VDRV w=3 {strong, high trip}
 lv_nmos MNDN1 CLKP CLKA NANDM VSS w=4 {series pull-down}
 lv_nmos MNDN2 NANDM PLATE VSS VSS w=1 l=0.13 {weak, high trip}
+
+heading {Park holders, on once VDRV has drained}
+lv_nmos MHN CLKN PARK VSS VSS w=1 {takes CLKN to ground with VDRV}
+lv_nmos MHP CLKP PARK VSS VSS w=2 {holds CLKP while PARK grounds the Mp gate.
+    Without it the falling gate pulls CLKP 0.5 V below ground through Csp.}

@@ -1,6 +1,7 @@
 # Restart pull-up from VPUMP to VIN
 
 ipin PULL_EN
+ipin PULL_HOLD
 iopin VIN
 iopin VPUMP
 iopin VSS
@@ -33,10 +34,13 @@ hv_nmos M6 gate late VSS VSS w=4 l=0.45 {pulls the switch gate low,
     hv for 2.4 V on its drain}
 hv_nmos M7 hold late_b VSS VSS w=4 l=0.45 {releases the switch}
 
-heading {Turn-on delay}
-lv_pmos M8 late_b PULL_EN VIN VIN w=1 l=0.13 {fast release path}
+heading {Turn-on delay, NOR of PULL_EN and PULL_HOLD}
+lv_pmos M8 late_m PULL_EN VIN VIN w=2 l=0.13 {fast release path}
+lv_pmos M14 late_b PULL_HOLD late_m VIN w=2 l=0.13 {fast release path}
 lv_nmos M9 late_b PULL_EN VSS VSS w=0.5 l=8 {weak and long, sets the
     turn-on delay with C1}
+lv_nmos M15 late_b PULL_HOLD VSS VSS w=0.5 l=0.5 {no delay needed, because the
+    pump has only just started when PULL_HOLD rises}
 cmim C1 late_b VSS w=7 {delay capacitor, turn-on 7 to 8 ns,
     at least 3 ns needed}
 lv_pmos M10 late late_b VIN VIN w=1 l=0.13 {restores a sharp edge}

@@ -1,0 +1,5 @@
+Droop, VOUT above VIN throughout
+* expect droop_mv 0
+
+.include quiet.inc
+.end

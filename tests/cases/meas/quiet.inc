@@ -1,0 +1,109 @@
+* Quiet probe levels for the measurement tests
+
+* Each probed node is its quiet level plus an injection node that a case may drive.
+* A case drives inj_NAME with a PWL, and the node then moves by exactly that voltage.
+.param stress_from=0 stress_to=1u
+
+* supply, output and enable
+vq_vin vin inj_vin 1.2
+vq_vout vout inj_vout 2.28
+vq_pump_en pump_en inj_pump_en 1.2
+
+* VPUMP domain, 0.6 V inside every junction
+vq_vpump xdut.vpump inj_vpump 2.3
+vq_p1 xdut.xpump.p1 inj_p1 1.7
+vq_p2 xdut.xpump.p2 inj_p2 1.7
+vq_gn1 xdut.xpump.xcore.gn1 inj_gn1 1.7
+vq_gn2 xdut.xpump.xcore.gn2 inj_gn2 1.7
+vq_gp1 xdut.xpump.xcore.gp1 inj_gp1 1.7
+vq_gp2 xdut.xpump.xcore.gp2 inj_gp2 1.7
+
+* pull-up, with its well 0.6 V above VPUMP
+vq_well xdut.xpullup.well inj_well 2.9
+vq_gate xdut.xpullup.gate inj_gate 1.7
+vq_shifter xdut.xpullup.hold inj_shifter 1.7
+vq_late_b xdut.xpullup.late_b inj_late_b 0.6
+vq_late xdut.xpullup.late inj_late 0.6
+
+* VDRV rail and the nodes it feeds, 0.6 V below the rail and 0.3 V above ground
+vq_vdrv xdut.xpump.vdrv inj_vdrv 0.9
+vq_clkn1 xdut.xpump.clkn1 inj_clkn1 0.3
+vq_clkn2 xdut.xpump.clkn2 inj_clkn2 0.3
+vq_clkp1 xdut.xpump.clkp1 inj_clkp1 0.3
+vq_clkp2 xdut.xpump.clkp2 inj_clkp2 0.3
+vq_norm1 xdut.xpump.xctrl1.norm inj_norm1 0.3
+vq_norm2 xdut.xpump.xctrl2.norm inj_norm2 0.3
+vq_plate1 xdut.xpump.plate1 inj_plate1 0.3
+vq_plate2 xdut.xpump.plate2 inj_plate2 0.3
+vq_s11 xdut.xpump.xdrv1.s1 inj_s11 0.3
+vq_s12 xdut.xpump.xdrv1.s2 inj_s12 0.3
+vq_s13 xdut.xpump.xdrv1.s3 inj_s13 0.3
+vq_s21 xdut.xpump.xdrv2.s1 inj_s21 0.3
+vq_s22 xdut.xpump.xdrv2.s2 inj_s22 0.3
+vq_s23 xdut.xpump.xdrv2.s3 inj_s23 0.3
+vq_nandm1 xdut.xpump.xctrl1.nandm inj_nandm1 0.3
+vq_nandm2 xdut.xpump.xctrl2.nandm inj_nandm2 0.3
+
+* VIN domain of the soft start and clock gates, 0.6 V inside both rails
+vq_clka1 xdut.xpump.clka1 inj_clka1 0.6
+vq_clka2 xdut.xpump.clka2 inj_clka2 0.6
+vq_gatem1 xdut.xpump.xctrl1.gatem inj_gatem1 0.6
+vq_gatem2 xdut.xpump.xctrl2.gatem inj_gatem2 0.6
+vq_park xdut.xpump.park inj_park 0.6
+vq_hold xdut.pull_hold inj_hold 0.6
+vq_gh xdut.xpump.xsoft.gh inj_gh 0.6
+vq_enb xdut.xpump.xsoft.enb inj_enb 0.6
+vq_parkm xdut.xpump.xsoft.parkm inj_parkm 0.6
+vq_holdm xdut.xpump.xsoft.holdm inj_holdm 0.6
+vq_gr xdut.xpump.xsoft.gr inj_gr 0.6
+vq_dr xdut.xpump.xsoft.dr inj_dr 0.6
+
+* Tie every injection node to ground, so that an undriven one adds nothing
+rtie_vin inj_vin 0 1k
+rtie_vout inj_vout 0 1k
+rtie_pump_en inj_pump_en 0 1k
+rtie_vpump inj_vpump 0 1k
+rtie_p1 inj_p1 0 1k
+rtie_p2 inj_p2 0 1k
+rtie_gn1 inj_gn1 0 1k
+rtie_gn2 inj_gn2 0 1k
+rtie_gp1 inj_gp1 0 1k
+rtie_gp2 inj_gp2 0 1k
+rtie_well inj_well 0 1k
+rtie_gate inj_gate 0 1k
+rtie_shifter inj_shifter 0 1k
+rtie_late_b inj_late_b 0 1k
+rtie_late inj_late 0 1k
+rtie_vdrv inj_vdrv 0 1k
+rtie_clkn1 inj_clkn1 0 1k
+rtie_clkn2 inj_clkn2 0 1k
+rtie_clkp1 inj_clkp1 0 1k
+rtie_clkp2 inj_clkp2 0 1k
+rtie_norm1 inj_norm1 0 1k
+rtie_norm2 inj_norm2 0 1k
+rtie_plate1 inj_plate1 0 1k
+rtie_plate2 inj_plate2 0 1k
+rtie_s11 inj_s11 0 1k
+rtie_s12 inj_s12 0 1k
+rtie_s13 inj_s13 0 1k
+rtie_s21 inj_s21 0 1k
+rtie_s22 inj_s22 0 1k
+rtie_s23 inj_s23 0 1k
+rtie_clka1 inj_clka1 0 1k
+rtie_clka2 inj_clka2 0 1k
+rtie_gatem1 inj_gatem1 0 1k
+rtie_gatem2 inj_gatem2 0 1k
+rtie_nandm1 inj_nandm1 0 1k
+rtie_nandm2 inj_nandm2 0 1k
+rtie_park inj_park 0 1k
+rtie_hold inj_hold 0 1k
+rtie_gh inj_gh 0 1k
+rtie_enb inj_enb 0 1k
+rtie_parkm inj_parkm 0 1k
+rtie_holdm inj_holdm 0 1k
+rtie_gr inj_gr 0 1k
+rtie_dr inj_dr 0 1k
+
+.tran 1n 1u
+.include ../../../benches/curb_stress.meas
+.include ../../../benches/curb_droop.meas

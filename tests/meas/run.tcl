@@ -1,0 +1,161 @@
+#!/usr/bin/env tclsh
+# Stress and droop measurement tests
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set cases [lsort [glob -directory [file join $root tests cases meas] *.sp]]
+set passed 0
+set failed 0
+
+proc check {name ok text} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "  ok      $name $text"
+    } else {
+        incr failed
+        puts "  FAILED  $name $text"
+    }
+    flush stdout
+}
+
+foreach deck $cases {
+    set case [file rootname [file tail $deck]]
+    puts "$case"
+    flush stdout
+
+    # Read the expected figures from the deck's own comments
+    set expected {}
+    set absent {}
+    set handle [open $deck r]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\* expect (\w+) (\S+)$} $line -> figure value]} {
+            lappend expected $figure $value
+        } elseif {[regexp {^\* expect-fail (\w+)$} $line -> figure]} {
+            lappend absent $figure
+        }
+    }
+    close $handle
+    if {![llength $expected] && ![llength $absent]} {
+        check $case 0 "has no expectation"
+        continue
+    }
+
+    # Run the deck from its own folder, where its includes are resolved
+    cd [file dirname $deck]
+    catch {exec ngspice -b [file tail $deck] 2>@1} output
+
+    # Collect every printed figure
+    array unset figures
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> figure value] && [string is double -strict $value]} {
+            set figures($figure) $value
+        }
+    }
+
+    # Compare within 1% and 1 mV, which catches a factor of 2 or a swapped sign
+    foreach {figure value} $expected {
+        if {![info exists figures($figure)]} {
+            check $figure 0 "not printed, expected $value"
+            continue
+        }
+        set got $figures($figure)
+        set tolerance [expr {0.01 * abs($value) + 1e-3}]
+        check $figure [expr {abs($got - $value) <= $tolerance}] "= [format %.4g $got], expected $value"
+    }
+
+    # A probe of a missing node must leave its figure unprinted
+    foreach figure $absent {
+        if {[info exists figures($figure)]} {
+            check $figure 0 "printed $figures($figure) with a probed node missing"
+        } else {
+            check $figure 1 "not printed, as expected with a probed node missing"
+        }
+    }
+}
+
+# Read the subcircuits of the netlists, with their nodes and instances
+# The benches tie every node to ground through rshunt, where a misnamed probe would read 0 V
+# instead of failing, so each probed name is also looked up in the netlists.
+proc read_netlists {files} {
+    global nodes instances
+    foreach file $files {
+        set handle [open $file r]
+        set cell ""
+        foreach line [split [string tolower [read $handle]] \n] {
+            set tokens [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $line] *=*]
+            if {![llength $tokens] || [string match {[*+]*} [lindex $tokens 0]]} continue
+            set first [lindex $tokens 0]
+            if {$first eq ".subckt"} {
+                set cell [lindex $tokens 1]
+                set nodes($cell) [lrange $tokens 2 end]
+                set instances($cell) {}
+            } elseif {$first eq ".ends"} {
+                set cell ""
+            } elseif {$cell ne "" && [string index $first 0] eq "x"} {
+                lappend nodes($cell) {*}[lrange $tokens 1 end-1]
+                lappend instances($cell) $first [lindex $tokens end]
+            } elseif {$cell ne "" && [string match {[crvlbie]} [string index $first 0]]} {
+                lappend nodes($cell) {*}[lrange $tokens 1 2]
+            }
+        }
+        close $handle
+    }
+}
+
+# Find a probed name below the top instance xdut, or among the bench's own nodes
+proc resolve {name top_nodes} {
+    global nodes instances
+    set path [split [string tolower $name] .]
+    if {[llength $path] == 1} {
+        return [expr {$name in $top_nodes}]
+    }
+    if {[lindex $path 0] ne "xdut"} {return 0}
+    set cell curb_analog
+    foreach instance [lrange $path 1 end-1] {
+        if {![info exists instances($cell)]} {return 0}
+        set index [lsearch -exact $instances($cell) $instance]
+        if {$index < 0 || $index % 2} {return 0}
+        set cell [lindex $instances($cell) [expr {$index + 1}]]
+    }
+    return [expr {[info exists nodes($cell)] && [lindex $path end] in $nodes($cell)}]
+}
+
+puts "probe names in the netlists"
+flush stdout
+set netlists [concat [glob -directory [file join $root spice] curb_*.spice] \
+    [glob -nocomplain -directory [file join $root build xschem] curb_*.spice]]
+if {[llength $netlists] < 10} {
+    check netlists 0 "missing, run make netlist"
+} else {
+    read_netlists $netlists
+
+    # Take the bench's own nodes from the line that places the macro
+    set handle [open [file join $root benches startup.sp] r]
+    regexp -line {^xdut (.*) curb_analog$} [read $handle] -> top_line
+    close $handle
+    set top_nodes [regexp -all -inline {\S+} $top_line]
+
+    set probes {}
+    foreach file {curb_stress.meas curb_droop.meas} {
+        set handle [open [file join $root benches $file] r]
+        foreach {-> probe} [regexp -all -inline {v\(([a-z0-9_.]+)\)} [read $handle]] {
+            if {![string match pa_* $probe] && $probe ni $probes} {
+                lappend probes $probe
+            }
+        }
+        close $handle
+    }
+    foreach probe $probes {
+        check $probe [resolve $probe $top_nodes] "found"
+    }
+
+    # A name that the netlists lack must not resolve
+    set handle [open [file join $root tests cases meas missing_names.txt] r]
+    foreach probe [regexp -all -inline {\S+} [read $handle]] {
+        check $probe [expr {![resolve $probe $top_nodes]}] "not found, as expected"
+    }
+    close $handle
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed != 0}]
