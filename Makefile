@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/curb_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all schematics check-schematics netlist rtl test tt signoff clockloss clean
-all: netlist rtl
+all: netlist rtl layout
 
 # leaf schematics are typed out from their descriptions in xschem/gen
 schematics:
@@ -41,6 +41,14 @@ build/rtl/curb_test.vvp: rtl/curb_test.sv
 
 test: all check-schematics
 	tclsh tests/logic/run.tcl
+	$(MAKE) --no-print-directory test-meas
+	$(MAKE) --no-print-directory test-rules
+	$(MAKE) --no-print-directory rules
+
+# stress and droop measurements against known signals
+.PHONY: test-meas
+test-meas: netlist
+	tclsh tests/meas/run.tcl
 
 # whole macro from power-up at the typical corner
 tt: all
@@ -55,3 +63,49 @@ clockloss: all
 
 clean:
 	rm -rf build
+
+# pump core and flying capacitors, drawn with the kit's KLayout PCells
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+.PHONY: layout layout-png
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/curb_core.py
+	@test -s build/gds/curb_pump_core.gds && test -s build/gds/curb_flycap.gds || \
+	  { echo "layout left no GDS"; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT_ENV) klayout -zz -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+	  -r layout/core_png.py
+
+# own checks of LU.b and the wide-metal spacing rules on the drawn cells
+RULE_CELLS := curb_pump_core curb_flycap
+RULE_ENV := PDK_ROOT=$(PDK_ROOT)
+RULE_PYTHON := $${PYTHON_EXE:-python3}
+.PHONY: rules test-rules
+rules:
+	@missing=""; for cell in $(RULE_CELLS); do \
+	  test -f build/gds/$$cell.gds || missing="$$missing build/gds/$$cell.gds"; done; \
+	  if [ -n "$$missing" ]; then echo "drawn cells missing:$$missing (make layout draws them)"; exit 1; fi
+	@status=0; for cell in $(RULE_CELLS); do for script in latchup wide_metal; do \
+	  $(RULE_ENV) $(RULE_PYTHON) rules/$$script.py build/gds/$$cell.gds $$cell || status=1; done; done; \
+	  exit $$status
+
+test-rules:
+	$(RULE_ENV) tclsh tests/rules/run.tcl
+
+# block benches at the crossings of the ranges, and a mismatch run of the load bench, outside CI
+CROSSINGS := slow_hot fast_hot_low fast_cold_high slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := core load startup restart pgood
+.PHONY: crossings
+crossings: all
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  ( signoff sim sweeps/curb_crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 \
+	      --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	    echo "exit status $$?" >> build/crossings/$$corner.log ) & \
+	done; \
+	( signoff sim $(CONFIG) load --corner slow --samples 8 -j 4 --out build/crossings/mismatch \
+	    > build/crossings/mismatch.log 2>&1; \
+	  echo "exit status $$?" >> build/crossings/mismatch.log ) & \
+	wait
+	@grep -h '^row \|^load slow mismatch' build/crossings/*.log | tee build/crossings/summary.txt
+	@! grep -q 'missed\|exit status [1-9]' build/crossings/*.log

@@ -19,8 +19,10 @@ xfly PLATE1 P1 PLATE2 P2 VSS curb_flycap
 xfilt VPUMP VOUT VSS curb_filter
 
 * estimated wire loads of the unrouted nets
-cwp1 P1 VSS 100f
-cwp2 P2 VSS 100f
+* The drawn core and flycap carry their own wiring, so P keeps only the strap between them,
+* about 100 um of TopMetal1.
+cwp1 P1 VSS 15f
+cwp2 P2 VSS 15f
 cwplate1 PLATE1 VSS 30f
 cwplate2 PLATE2 VSS 30f
 cwclka1 CLKA1 VSS 10f
