@@ -39,6 +39,9 @@ Gate clocks below ground when PARK rose
 Plates lifted above VDRV on the VIN ramp
    In the function bench the plates rose with the pump nodes through the flying caps while VIN ramped and VDRV was clamped, and forward-biased the last PMOS drain of each plate driver into VDRV by 0.60 V at slow and 0.40 V at tt. Nothing held a plate while VDRV was at ground. Each plate driver now has an NMOS holder that PARK turns on, and the power-up at slow shows 0.04 V there.
 
+NOR series node above VDRV as the pump starts
+   The probes on the VDRV wells showed the NOR's series node NORM standing 0.405 V above VDRV at tt and 0.492 V at slow just after pump_en rose, against the 0.4 V row. While VDRV is still below a PMOS threshold both PMOS of the NOR are off when CLKA rises, and the full-swing CLKA edge lifts NORM through the gate overlap of the CLKA-gated device until the p+ junction clamps it. A 37 fF MIM from NORM to ground divides that kick down, and the test-mode bench now shows 0.32 V at slow and 0.28 V at tt.
+
 Comparator and divider
 ----------------------
 
@@ -65,6 +68,18 @@ Shifter node above its well during the ramp
 
 Turn-on delay of only 3.7 ns at slow
    The pull-up must turn on after both halves have parked. The delay NMOS length went from 4 to 8 um, giving 7.0 to 8.4 ns.
+
+Layout of the pump core and flying capacitors
+---------------------------------------------
+
+Magic's devices failed the kit's deck
+   A test cell of Magic's IHP device generators left Metal1 and Metal2 pieces under the minimum area (M1.d, M2.d) and an M1.b space in the 8-finger PMOS. The core and the capacitor arrays are drawn with IHP's KLayout PCells instead.
+
+Metal1 area on the hv keeper
+   The 0.3 um source and drain strips of Mkp left too little Metal1 under their vias (M1.d). Each strip has a Metal1 pad of its own.
+
+TopMetal1 neck on Csn
+   A 1.64 um TopMetal1 tab that only partly overlapped the top plate of Csn left a neck narrower than 1.64 um (TM1.a, TM1.b). The tab is now a block 3.55 um wide over the plate.
 
 Test logic and co-simulation
 ----------------------------
@@ -104,9 +119,3 @@ Operating point failing in the pre-charged and parked benches
 
 Stress measurements lost in decks with a control block
    Without the save of the measured expressions (pa_00 upward), every stress measurement failed in the decks whose transient runs in a control block. The shared measurements save pa_00 to pa_39, which leaves room for a deck's own expressions.
-
-Open failures
--------------
-
-Gate clock nodes above VDRV as the pump starts
-   The probes on the VDRV wells show a gate clock node standing above VDRV shortly after pump_en rises, while VDRV is still below a PMOS threshold. The test-mode bench gives 0.405 V at tt at the power-up start and 0.492 V at slow at the test restart, against the 0.4 V row, and the function bench gives 0.392 to 0.398 V. The likely source is the NOR's series node NORM, which the full-swing CLKA edges lift through the gate-drain capacitance of the CLKA-gated PMOS. Swapping the NOR's stack, so that the PLATE-gated PMOS sits at the rail and NORM only sees the VDRV-sized plate swing, is the fix to try next.

@@ -20,7 +20,9 @@ cvref_wire VREF VSS 30f
 cpgood_wire PGOOD VSS 30f
 * VPUMP strap from the core to the pull-up, about 200 um of wide metal
 cvpump_wire VPUMP VSS 40f
-* PULL_HOLD runs beside the VPUMP strap from the soft start to the pull-up
-cpull_hold_wire PULL_HOLD VSS 20f
+* PULL_HOLD runs beside the VPUMP strap from the soft start to the pull-up, so half its
+* wire load couples to VPUMP
+cpull_hold_wire PULL_HOLD VSS 10f
+cpull_hold_vpump PULL_HOLD VPUMP 10f
 
 .ends curb_analog

@@ -24,6 +24,8 @@ lv_pmos MNRP1 NORM CLKA VDRV VDRV w=4 {series pull-up}
 lv_pmos MNRP2 CLKN PLATE NORM VDRV w=2 l=0.13 {weak, low trip}
 lv_nmos MNRN1 CLKN CLKA VSS VSS w=2 {takes Mn off ahead of the plate}
 lv_nmos MNRN2 CLKN PLATE VSS VSS w=4 {strong, low trip}
+cmim CNR NORM VSS w=5 {about 37 fF. While VDRV is still low both PMOS are off when CLKA rises,
+    and the gate overlap of MNRP1 kicked NORM 0.49 V above its VDRV well.}
 
 heading {NAND for clkp on VDRV, plate input trips near 0.8 of the rail}
 lv_pmos MNDP1 CLKP CLKA VDRV VDRV w=3 {takes Mp off ahead of the plate}
