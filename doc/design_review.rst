@@ -67,3 +67,59 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - The load and skew benches print the largest lv device voltage over their settled cycles.
      - Rows load_lv_steady and skew_lv_steady at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut's netlists were read and its benches run again from a clean clone, with waveforms of one half in the settled load run and of the start-up at tt and slow. Held-out cases (a 20 uA load, slow process at 1.14 V and 105 C, 1.5 ns of skew, a VIN step from 1.14 to 1.26 V) all held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Startup bench at slow with the 50 uA sink. After the release VOUT falls from 1.14 V to 0.66 V and each Mp gate stands 0.48 V above its VPUMP well, because the gate boost cannot turn the switches on until VDRV reaches about 0.6 V.
+     - high
+     - The soft start gives PULL_HOLD, which keeps the pull-up on from pump_en until VDRV passes about 0.55 V, so VPUMP stays at VIN until the pump can carry the load.
+     - Rows startup_fwd, startup_droop, function_droop and testmode_droop at every corner.
+   * - Rising pump_en takes VDRV to -0.15 V at tt and -0.19 V at slow through the kick and Miller capacitors, and the stress probes see only the pump core.
+     - medium
+     - A 0.9 pF capacitor from EN to VDRV returns the kick charge. The forward-bias probes cover every junction of the macro that can forward-bias, which also showed the parked gate clocks and plates below ground and the NOR series node above VDRV, each mended.
+     - Rows startup_fwd, function_fwd, testmode_fwd and restart_fwd at every corner.
+   * - Nothing checks the drain-to-substrate junctions near twice VIN against the kit's junction limits.
+     - medium
+     - The benches print the largest n+ and n-well reverse bias to the substrate, held to the 12 V junction breakdown (BVNPW, BVPNW) of the SG13G2 Process Specification, section 2.
+     - Rows load_rev, startup_rev and function_rev at every corner.
+   * - The load, skew, startup and restart benches start from ngspice's transient fallback, and the startup bench begins from a state that the real park never leaves.
+     - medium
+     - Each bench starts from a converged operating point, with 1 Tohm from every node to ground and the floating pre-charge gates set to their parked or settled values.
+     - The sign-off report, which carries no fallback note.
+
+Review of the changed start-up sequence
+---------------------------------------
+
+The changed sequence was reviewed by hand against the specification alone, with the changed cells and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Slow process at -40 C and 1.14 V with 50 uA. PULL_HOLD trips near 0.55 V of VDRV, about where the switches first conduct and below the 0.7 V at which the pump carries 50 uA, so VOUT can fall about 80 mV below VIN after the release.
+     - medium
+     - None. The startup bench measures at most 64 mV of droop at slow and 68 mV in the test-mode run at tt, against 100 mV. A later release was tried first: a trip near 0.78 V let the pump push its current back through the pull-up, and P rose 0.46 V above VPUMP at the release.
+     - Rows startup_droop, function_droop, testmode_droop and startup_fwd at every corner, and the crossings run.
+   * - PULL_HOLD runs beside the VPUMP strap, but its estimated wire load went only to ground, so a fast VPUMP step could not couple into it.
+     - low
+     - Half of the 20 fF estimate now couples PULL_HOLD to VPUMP.
+     - Rows startup_fwd and startup_droop, whose runs include the coupling.
+   * - The hold NOR has no hysteresis, so PULL_HOLD could chatter near its trip. Not shown by hand: the plate edges dip VDRV by about 14 mV, less than the ramp's rise in a half period.
+     - low
+     - None needed while the ramp outruns the dip.
+     - Row startup_droop, which a chattering pull-up would raise.
