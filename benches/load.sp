@@ -1,5 +1,6 @@
 * CURB load bench: 50 uA, pre-charged, 1.2 us simulated
-* CPU: about 80 s a corner, one ngspice thread, measured in a whole sign-off run
+* CPU: about 115 s a corner, one ngspice thread, measured in a whole sign-off run
+* The extracted core raised it from about 80 s on the schematic core.
 
 .param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0
 .param stress_from=0.8u stress_to=1.2u

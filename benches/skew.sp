@@ -1,5 +1,6 @@
 * CURB skew bench: divider load only, clkin2 moved by skew_ns, 1.0 us simulated
-* CPU: about 80 s a skew a corner, one ngspice thread, measured in a whole sign-off run
+* CPU: about 110 s a skew a corner, one ngspice thread, measured in a whole sign-off run
+* The extracted core raised it from about 80 s on the schematic core.
 
 .param vin_start={vdd} vin_ramp=1n clk_start=2n
 .param stress_from=0.6u stress_to=1.0u

@@ -1,5 +1,6 @@
 * CURB start-up bench: pull release and soft start at 50 uA, 3.0 us simulated
-* CPU: about 180 s a corner, one ngspice thread, measured in a whole sign-off run
+* CPU: about 250 to 260 s a corner, one ngspice thread, measured in a whole sign-off run
+* The extracted core and the held pull-up raised it from about 180 s.
 
 .param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0
 .param stress_from=0 stress_to=3.0u

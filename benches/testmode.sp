@@ -1,5 +1,6 @@
 * CURB test-mode bench: power-up, then one TEST restart read through SDO, 5.4 us simulated
-* CPU: about 350 s a corner, one ngspice thread, measured in a whole sign-off run
+* CPU: about 490 to 520 s a corner, one ngspice thread, measured in a whole sign-off run
+* The extracted core and the held pull-up raised it from about 350 s.
 
 .param vin_start=0 vin_ramp=200n clk_start=2n skew_ns=0
 .param stress_from=0 stress_to=5.4u

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was designed, with its cause and the fix. Figures are from the schematic, in block or whole-macro runs at the corner named.
+Each note records a failure met while the design was built, with its cause and the fix. Figures are from block or whole-macro runs at the corner named, on the schematic, except those that name the sign-off run, which simulates the extracted pump core and flying capacitors.
 
 Pump path
 ---------
@@ -19,7 +19,7 @@ VDRV floor of 25 mV at fast
    About 1 uA of header leakage at 105 C held VDRV at 24.6 mV across the 25 kohm discharge resistor at the end of the pull, against 20 mV. PARK also turns on a clamp from VDRV to ground once VDRV is below about 0.3 to 0.45 V, so VDRV reaches 5 mV at fast with the long clamp described below, and the discharge time constant above the clamp stays at 170 to 220 ns.
 
 VOUT drooped below VIN after the pull-up released
-   Until VDRV reaches about 0.55 V the gate boost cannot turn Mn and Mp on, so nothing replaced the charge that the 50 uA load took from Cf. In the startup bench VOUT fell from 1.14 V to 0.66 V at slow and from 1.20 V to 1.04 V at tt, and each Mp gate stood 0.48 V above its well at slow. The soft start now gives PULL_HOLD, the NOR of its inverted enable and VDRV, and the pull-up's delay stage is a NOR of PULL_EN and PULL_HOLD. The pull-up therefore turns on again a few nanoseconds after pump_en rises and stays on until VDRV passes about 0.55 V, so the release follows each corner's ramp. The largest fall of VOUT below VIN is now 60 to 72 mV, almost all of it the load current across the pull-up and Rf.
+   Until VDRV reaches about 0.55 V the gate boost cannot turn Mn and Mp on, so nothing replaced the charge that the 50 uA load took from Cf. In the startup bench VOUT fell from 1.14 V to 0.66 V at slow and from 1.20 V to 1.04 V at tt, and each Mp gate stood 0.48 V above its well at slow. The soft start now gives PULL_HOLD, the NOR of its inverted enable and VDRV, and the pull-up's delay stage is a NOR of PULL_EN and PULL_HOLD. The pull-up therefore turns on again a few nanoseconds after pump_en rises and stays on until VDRV passes about 0.55 V, so the release follows each corner's ramp. The largest fall of VOUT below VIN is now 52 to 68 mV in the sign-off run, almost all of it the load current across the pull-up and Rf.
 
 Hold released too late at tt
    The first hold NOR had a strong PMOS on VDRV, so it tripped near VIN less a PMOS threshold, 0.62 V at slow but 0.78 V at tt. By then the pump was already pushing current back through the pull-up, and at the release VPUMP jumped and P rose 0.46 V above VPUMP. The two VDRV devices of the NOR are now balanced (1.5/1 PMOS, 0.5/1 NMOS), which puts the trip between the thresholds, near 0.55 V at every corner.
@@ -40,7 +40,7 @@ Plates lifted above VDRV on the VIN ramp
    In the function bench the plates rose with the pump nodes through the flying caps while VIN ramped and VDRV was clamped, and forward-biased the last PMOS drain of each plate driver into VDRV by 0.60 V at slow and 0.40 V at tt. Nothing held a plate while VDRV was at ground. Each plate driver now has an NMOS holder that PARK turns on, and the power-up at slow shows 0.04 V there.
 
 NOR series node above VDRV as the pump starts
-   The probes on the VDRV wells showed the NOR's series node NORM standing 0.405 V above VDRV at tt and 0.492 V at slow just after pump_en rose, against the 0.4 V row. While VDRV is still below a PMOS threshold both PMOS of the NOR are off when CLKA rises, and the full-swing CLKA edge lifts NORM through the gate overlap of the CLKA-gated device until the p+ junction clamps it. A 37 fF MIM from NORM to ground divides that kick down, and the test-mode bench now shows 0.32 V at slow and 0.28 V at tt.
+   The probes on the VDRV wells showed the NOR's series node NORM standing 0.405 V above VDRV at tt and 0.492 V at slow just after pump_en rose, against the 0.4 V row. While VDRV is still below a PMOS threshold both PMOS of the NOR are off when CLKA rises, and the full-swing CLKA edge lifts NORM through the gate overlap of the CLKA-gated device until the p+ junction clamps it. A 37 fF MIM from NORM to ground divides that kick down, and the test-mode bench of the sign-off run shows 0.32 V at slow and 0.28 V at tt.
 
 Comparator and divider
 ----------------------

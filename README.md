@@ -1,6 +1,6 @@
 # CURB
 
-CURB is a low-ripple voltage doubler hard macro on IHP SG13G2. It turns the 1.14 to 1.26 V core supply (VIN) into a photodiode reverse bias near 2.3 V (VOUT), with at most 8 mV of filtered ripple at a 50 uA load. The pump core is a single-stage gate cross-coupled charge pump without blocking transistors, after "A robust high-efficiency cross-coupled charge pump circuit without blocking transistors" (Section III). Each half derives its gate clocks clkn and clkp from its own input clock and the lagging copy of its own bottom-plate clock, so no reversion current flows even when the two input clocks are skewed by 1 ns. A soft start ramps the rail of every pump clock driver, an RC filter takes out the ripple, a divider and a 5-transistor OTA comparator give PGOOD, an hv PMOS pulls the output to the supply on restart, and a small test controller counts the clock cycles from a restart to PGOOD for the production tester.
+CURB is a low-ripple voltage doubler hard macro on IHP SG13G2. It turns the 1.14 to 1.26 V core supply (VIN) into a photodiode reverse bias near 2.3 V (VOUT), with at most 8 mV of filtered ripple at a 50 uA load. The pump core is a single-stage gate cross-coupled charge pump without blocking transistors, after "A robust high-efficiency cross-coupled charge pump circuit without blocking transistors" (Section III). Each half derives its gate clocks clkn and clkp from its own input clock and the lagging copy of its own bottom-plate clock, so no reversion current flows even when the two input clocks are skewed by 1 ns. A soft start ramps the rail of every pump clock driver and keeps the output at the supply until the pump can carry its load, an RC filter takes out the ripple, a divider and a 5-transistor OTA comparator give PGOOD, an hv PMOS pulls the output to the supply on restart, and a small test controller counts the clock cycles from a restart to PGOOD for the production tester.
 
 ```
            +----------+   clk1,clk2    +-----------+ VPUMP +--------+ VOUT
@@ -8,9 +8,10 @@ CLKIN1 --->| ctrlgen  |--------------->| pump core |--+--->| filter |---+---> lo
 CLKIN2 --->| + clkdrv |  clkn1,2       | Mn Mp Msn |  |    | Rf Cf  |   |
            | softstart|  clkp1,2       | Msp Csn   |  |    +--------+   |
            +----^-----+--------------->| Csp, C1 C2|  |                 |
-                | pump_en              +-----------+  |  +---------+    |
-                |                                     +--| pullup  |    |
-                |                      pull_en --------->| hv PMOS |    |
+                |   | pull_hold        +-----------+  |  +---------+    |
+                |   |                                 +--| pullup  |    |
+                |   +----------------------------------->| hv PMOS |    |
+                |                      pull_en --------->|         |    |
            +----+------+                                 | + shift |    |
 TEST   --->|  test     |<-- pgood --+                    +---------+    |
 RST_N  --->|  logic    |            |   +-----+   +---------+           |
@@ -21,38 +22,72 @@ DONE,SDO <-+-----------+   VREF ------->| 5T  |   | rhigh   |
 
 ## Results
 
-Every figure below comes from the schematic (the leaf cells as transistors from their xschem netlists, with estimated wire loads) in the run `signoff run signoff/curb.toml` of the committed tree, as its report (build/signoff/curb/report.json) gives it. No block is drawn yet, so no figure comes from an extracted layout, although the rows marked "extracted" ask for one.
+Every figure below comes from the run `signoff run signoff/curb.toml` of the committed tree in a fresh clone (`bash .ci/run`, report build/signoff/curb/report.json), unless the row names another run. The pump core (curb_pump_core) and the flying capacitors (curb_flycap) are drawn, and every bench simulates their extracted netlist (capacitance only). The other blocks are simulated as transistors from their xschem netlists, with estimated wire loads. signoff prints these rows as "met on the schematic" because part of each run is still schematic; the run's cells.spice holds the extracted core.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| Filtered ripple at 50 uA (extracted) | at most 8 mV | 0.56 mV | 0.63 mV | 0.79 mV | met on the schematic |
-| Ripple, stretch | at most 3 mV | 0.56 mV | 0.63 mV | 0.79 mV | met on the schematic |
-| VOUT/VIN at 50 uA (extracted) | at least 1.80 | 1.947 | 1.939 | 1.948 | met on the schematic |
-| VOUT/VIN at 50 uA, stretch | at least 1.88 | 1.947 | 1.939 | 1.948 | met on the schematic |
-| VOUT/VIN, divider only, clkin2 1 ns early and late (extracted) | at least 1.95 | 1.988 | 1.988 | 1.986 | met on the schematic |
-| Start-up to within 2% at 50 uA | at most 2 us | 0.75 us | 0.96 us | 0.54 us | met |
-| Input power at 50 uA, without the logic's share | at most 0.6 mW | 0.263 mW | | | met |
-| PGOOD rising trip, mean and 3 sigma of 40 samples | 1.825 to 1.975 V | 1.885 to 1.914 V | 1.885 to 1.914 V | 1.884 to 1.915 V | met |
-| Whole macro from power-up, VOUT/VIN with PGOOD high | at least 1.80 | 1.945 | 1.938 | 1.946 | met |
-| Test count against the restart-to-PGOOD time | at most 2 cycles | 0.60 | 0.40 | 0.67 | met |
-| Model VOUT against the transistors | at most 15 mV | | | | not built |
-| Logic bench, setup and hold slack, routing | | | | | not built |
+| Row | Limit | tt | slow | fast | View | Status |
+|---|---|---|---|---|---|---|
+| Filtered ripple at 50 uA | at most 8 mV | 0.56 mV | 0.63 mV | 0.81 mV | extracted core | met |
+| Ripple, stretch | at most 3 mV | 0.56 mV | 0.63 mV | 0.81 mV | extracted core | met |
+| VOUT/VIN at 50 uA | at least 1.80 | 1.949 | 1.941 | 1.950 | extracted core | met |
+| VOUT/VIN at 50 uA, stretch | at least 1.88 | 1.949 | 1.941 | 1.950 | extracted core | met |
+| VOUT/VIN, divider only, clkin2 1 ns early and late | at least 1.95 | 1.991 | 1.990 | 1.988 | extracted core | met |
+| Start-up to within 2% at 50 uA, from pump_en | at most 2 us | 0.90 us | 1.11 us | 0.62 us | extracted core | met |
+| Input power at 50 uA, without the logic's share | at most 0.6 mW | 0.260 mW | | | extracted core | met |
+| PGOOD rising trip, mean and 3 sigma of 40 samples | 1.825 to 1.975 V | 1.885 to 1.914 V | 1.885 to 1.914 V | 1.884 to 1.915 V | schematic | met |
+| Whole macro from power-up, VOUT/VIN with PGOOD high | at least 1.80 | 1.947 | 1.938 | 1.949 | extracted core | met |
+| Test count against the restart-to-PGOOD time | at most 2 cycles | 0.69 | 0.10 | 0.40 | extracted core | met |
+| Drawn core alone, VPUMP/VIN at 50 uA (`signoff/curb_core.toml`) | at least 1.80 | 1.977 | 1.973 | 1.976 | extracted | met |
+| Model VOUT against the transistors | at most 15 mV | | | | | not built |
+| Logic bench, setup and hold slack, routing | | | | | | not built |
 
-The project's own rows hold the device stress. The lv figure is the largest gate-source, gate-drain or drain-source voltage of the pump core's lv devices, and the forward figure is the largest forward bias of a p+ to n-well or n+ to substrate junction.
+The project's own rows hold the device stress. The lv figure is the largest gate-source, gate-drain or drain-source voltage of the pump core's lv devices. The forward figure is the largest forward bias of any p+ to n-well or n+ to substrate junction of the macro (the pump core, the VDRV and VIN wells of the gate clocks and drivers, the soft start, PARK and the pull-up's switch, shifter and well). The reverse figure is the largest reverse bias of any n+ or n-well to the substrate, held to the 12 V junction breakdown (BVNPW and BVPNW) of the SG13G2 Process Specification, section 2, Process Control Parameters. The droop is the largest fall of VOUT below VIN while pump_en is high.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | lv stress, settled at 50 uA | at most 1.32 V | 1.19 V | 1.14 V | 1.24 V | met |
-| lv stress, settled with skew | at most 1.32 V | 1.21 V | 1.17 V | 1.27 V | met |
-| lv stress in start-up, power-up, test restart and reset | at most 1.65 V | 1.43 V | 1.35 V | 1.43 V | met |
-| Forward bias in start-up | at most 0.4 V | 0.270 V | 0.478 V | 0.394 V | missed at slow, pending |
-| Forward bias in power-up, test restart and reset | at most 0.4 V | 0.291 V | 0.292 V | 0.391 V | met |
+| lv stress, settled with skew | at most 1.32 V | 1.22 V | 1.18 V | 1.27 V | met |
+| lv stress in start-up, power-up, test restart and reset | at most 1.65 V | 1.43 V | 1.30 V | 1.38 V | met |
+| Forward bias in start-up | at most 0.4 V | 0.301 V | 0.327 V | 0.370 V | met |
+| Forward bias in power-up, test restart and reset | at most 0.4 V | 0.296 V | 0.322 V | 0.370 V | met |
+| Droop after the release, start-up, power-up and test restart | at most 100 mV | 67.8 mV | 63.8 mV | 65.7 mV | met |
+| Reverse bias at 50 uA, in start-up and power-up | at most 12 V | 2.49 V | 2.38 V | 2.59 V | met |
 
-The count in test mode read 44, 57 and 30 cycles at tt, slow and fast, against 43.4, 56.6 and 29.3 cycles measured from the restart to the PGOOD rise.
+The count in test mode read 49, 64 and 33 cycles at tt, slow and fast, against 48.3, 63.9 and 32.6 cycles measured from the restart to the PGOOD rise. The input power at slow and fast was 0.235 and 0.295 mW. The whole CI run took 950 s on 8 cores.
 
-A clock loss under reset was run by `make clockloss` (clocks stopped for 3 us with RST_N low at 50 uA, tt, schematic). VOUT stayed at 1.176 V or more with VIN at 1.20 V, the largest forward bias was 0.279 V and the largest lv stress 1.30 V. The run is not part of CI.
+The last line of the CI run for `signoff/curb.toml` is `SIGNOFF OPEN`: every failure in it is listed in `signoff/pending`, with its reason. The run of `signoff/curb_core.toml` ends `SIGNOFF PASS`.
 
-The last line of the CI run is `SIGNOFF OPEN`: every failure in it is listed in `signoff/pending`, with its reason.
+## Layout
+
+The pump core and its flying capacitors are drawn by `layout/curb_core.py`, which `make layout` runs to write build/gds/curb_pump_core.gds and build/gds/curb_flycap.gds. It places IHP's KLayout PCells and draws straight wires and via stacks between them. It is written in Python because KLayout has no Tcl, and KLayout is used because Magic's IHP device generators left Metal1 and Metal2 pieces under the kit's minimum area.
+
+| Cell | Size | Contents |
+|---|---|---|
+| curb_pump_core | 99.8 x 52.2 um | The two halves mirrored about the core's axis, each with its NMOS row in a p+ substrate ring, its PMOS row in an n-well ring on VPUMP, and Csn then Csp going outward |
+| curb_flycap | 269.5 x 269.5 um | A 6 by 6 array of 2.5 pF cap_cmim units, the outer ring of 20 units being dummies with their plates on VSS. C1 takes the left two inner columns and C2 the right two, in a substrate ring |
+
+Every port is labelled on metal in the top cell, and so are GN1, GN2, GP1 and GP2, which the stress measurements probe. `signoff run signoff/curb_core.toml` finds no DRC violation in the kit's deck, matches both cells in LVS (18 devices and 10 ports, and 16 devices and 5 ports), and extracts 102.7 fF of wiring in the core and 366.8 fF in the flycap. Each pump node carries about 24 fF to VSS, 0.15% of C1, and each bottom plate about 119 fF. `doc/curb_core_layout.png` shows the core and is made by `make layout-png`.
+
+![Pump core layout](doc/curb_core_layout.png)
+
+The project also measures two of the kit's rules with scripts of its own, which `make test` runs on both drawn cells. `rules/latchup.py` checks that every part of an N+ area outside an n-well lies within 20 um of a substrate tie (LU.b). `rules/wide_metal.py` checks the space beside wide lines: 0.22 um on Metal1 beside a line wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside one wider than 0.39 um, both over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. They take their layers from the kit's layer file and are written in Python for KLayout. `make test-rules` runs their 66 cases, which are small layouts typed out by `tests/cases/rules/make_cases.py`. Both scripts are stricter than the kit's deck in a few places: LU.b fails any part of an N+ area beyond 20 um where the deck fails only an area with no part in reach, and the spacing check also sees two wide lines facing each other and a notch in a wide shape. Both cells pass.
+
+The layout fault, `tests/faults/layout_slip.patch`, leaves out the via from the Msn gates to the P strap in the layout script. LVS catches it.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block once at the crossings of the ranges (`sweeps/curb_crossings.toml`), with the drawn core extracted, and a mismatch run of the load bench with 8 samples at slow. It takes about 13 minutes on 8 cores and is not part of CI. Its last run, on the circuit of the CI run above, met every row.
+
+| Crossing | Process, VIN, temperature, resistors, capacitors | Ripple | VOUT/VIN | Start-up | Forward bias | Droop | Core alone |
+|---|---|---|---|---|---|---|---|
+| slow_hot | ss, 1.14 V, 105 C, wcs, bcs | 0.60 mV | 1.940 | 0.96 us | 0.262 V | 66.1 mV | 1.973 |
+| fast_hot_low | ff, 1.14 V, 105 C, bcs, bcs | 0.78 mV | 1.945 | 0.65 us | 0.322 V | 54.0 mV | 1.974 |
+| fast_cold_high | ff, 1.26 V, -40 C, bcs, bcs | 0.81 mV | 1.952 | 0.68 us | 0.335 V | 48.2 mV | 1.976 |
+| slow_passives_fast | ss, 1.14 V, -40 C, bcs, wcs | 0.50 mV | 1.950 | 1.13 us | 0.326 V | 57.7 mV | 1.977 |
+| fast_passives_slow | ff, 1.26 V, 105 C, wcs, wcs | 0.45 mV | 1.950 | 0.87 us | 0.323 V | 54.4 mV | 1.980 |
+
+The forward bias is the larger of the start-up and restart figures. At every crossing the lv stress stayed at or below 1.25 V settled and 1.45 V in start-up and restart, the reverse bias at or below 2.61 V, and the PGOOD trip between 1.884 and 1.915 V at 3 sigma of 40 samples. In the 8 mismatch samples at slow the ripple lay between 0.625 and 0.635 mV and VOUT/VIN between 1.9410 and 1.9413.
+
+A clock loss under reset was run by `make clockloss` (clocks stopped for 3 us with RST_N low at 50 uA, tt, extracted core, on the circuit of the CI run above). VOUT stayed at 1.176 V or more with VIN at 1.20 V, the largest forward bias over every probed junction was 0.302 V, the largest lv stress 1.43 V and the largest reverse bias 2.46 V. The run is not part of CI.
 
 ## Set-up and use
 
@@ -63,7 +98,7 @@ bash .ci/setup && make tt
 bash .ci/setup && make test
 ```
 
-`make signoff` runs the whole sign-off of `signoff/curb.toml`, and `bash .ci/run` is what CI runs. A whole CI run, from a fresh clone with an empty HOME, took 571 s on 8 cores. The project needs these tools, all of which are on the machine image: `signoff` (the sign-off command), ngspice 45 with XSPICE and its `ivlng` co-simulation library, xschem, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, GNU Make and Tcl. `.ci/setup` installs Make, rsync, Tcl, git and patch from Debian where they are missing, and stops if a design tool or the kit is missing.
+`make signoff` runs the whole sign-off of `signoff/curb.toml`, and `bash .ci/run` is what CI runs: it builds the netlists, the logic and the layout, runs `make test`, and runs `signoff run` on every configuration in `signoff/`. The project needs these tools, all of which are on the machine image: `signoff` (the sign-off command), ngspice 45 with XSPICE and its `ivlng` co-simulation library, xschem, Icarus Verilog, KLayout with its Python module, Magic and Netgen (which `signoff` runs for LVS and extraction), the IHP SG13G2 kit under `PDK_ROOT`, GNU Make and Tcl. `.ci/setup` installs Make, rsync, Tcl, git and patch from Debian where they are missing, and stops if a design tool, the klayout Python module or the kit is missing.
 
 Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
@@ -74,18 +109,21 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SI
 | `xschem/` | Leaf cells as xschem schematics, one block a file, typed out by `make schematics` from their descriptions in `xschem/gen/` |
 | `spice/` | Hand-written SPICE levels above the leaves (`curb_pump`, `curb_analog`) and the co-simulation wrapper of the logic (`curb_logic`) |
 | `rtl/` | The test logic in SystemVerilog |
-| `benches/` | ngspice decks that `signoff` runs, with their shared stimulus and stress measurements |
-| `tests/` | The logic testbench, planted faults and test inputs |
-| `signoff/` | The sign-off configuration, the copy of the locked limits and the list of open items |
-| `doc/` | Design review and design notes |
+| `layout/` | The layout script of the pump core and flying capacitors, and the script of its picture |
+| `rules/` | The project's own LU.b and wide-metal spacing scripts |
+| `benches/` | ngspice decks that `signoff` runs, with their shared stimulus, stress and droop measurements |
+| `sweeps/` | Runs too long for CI: the clock loss and the crossings |
+| `tests/` | The logic testbench, the tests of the measurements and rule scripts, planted faults and test inputs |
+| `signoff/` | The sign-off configurations, the copy of the locked limits and the list of open items |
+| `doc/` | Design review, design notes and the core layout picture |
 
 ## Schematics
 
-Each leaf cell is described in a short Tcl file in `xschem/gen/`, which lists its ports and its devices with their sizes and the reason for each size, much like a netlist. `make schematics` types these out as xschem schematics, with every device on a grid and every pin joined by a net label, and `make netlist` turns the schematics into SPICE with xschem. The schematics are generated, so edit the description and run `make schematics`; `make test` fails when a committed schematic differs from its description. Every MOS carries its junction areas and perimeters, matched devices are separate instances so that each draws its own mismatch, and the estimated wire loads and the MIM bottom-plate parasitics that the kit's model lacks are plain capacitors labelled as estimates.
+Each leaf cell is described in a short Tcl file in `xschem/gen/`, which lists its ports and its devices with their sizes and the reason for each size, much like a netlist. `make schematics` types these out as xschem schematics, with every device on a grid and every pin joined by a net label, and `make netlist` turns the schematics into SPICE with xschem. The schematics are generated, so edit the description and run `make schematics`. `make test` fails when a committed schematic differs from its description. Every MOS carries its junction areas and perimeters, and matched devices are separate instances so that each draws its own mismatch. The estimated wire loads of the nets that are still unrouted, between the blocks and to the pins, are plain capacitors labelled as estimates. The drawn cells carry no estimates, because their extraction gives their wiring and the MIM bottom plates.
 
 ## Operation
 
-After RST_N rises, the test logic holds the pull-up on for 64 cycles of CLKIN1, releases it, and raises pump_en one cycle later. VDRV, the rail of every pump clock driver, then ramps from 0 to VIN in about 0.5 us, so every swing in the pump grows with VPUMP and no lv device sees more than its rating. A low pump_en parks both halves at once in pre-charge, whatever the clocks are doing.
+After RST_N rises, the test logic holds the pull-up on for 64 cycles of CLKIN1, releases it, and raises pump_en one cycle later. While pump_en is low, the soft start holds PARK high, which grounds VDRV, each Mp gate, the gate clocks and both plates. When pump_en rises, VDRV, the rail of every pump clock driver, ramps from 0 to VIN in 0.6 to 1.1 us, so every swing in the pump grows with VPUMP and no lv device sees more than its rating. At the same edge the soft start raises PULL_HOLD, which turns the pull-up on again within about 10 ns and keeps VPUMP at VIN until VDRV passes about 0.55 V. The pump can then carry the load, so VOUT stays within 68 mV of VIN before it rises. A low pump_en parks both halves at once in pre-charge, whatever the clocks are doing, and clears PULL_HOLD at once.
 
 RST_N must be held low from at least two cycles before the input clocks stop until they run again. A pump left enabled without a clock lets VOUT droop below VIN under load and forward-biases the transfer wells.
 
@@ -102,4 +140,8 @@ A count of 255 means that PGOOD never rose, and the pass bit is then low. A TEST
 
 ## Notes on the figures
 
-Every figure in the results table comes from the schematic: the leaf cells simulated as transistors from their xschem netlists, with the estimated wire loads that the schematics and SPICE levels carry. No block is drawn yet, so no figure comes from an extracted layout. The input power leaves out the test logic's share, because the logic has not been through its place-and-route flow yet. The load, skew and restart benches drive pump_en and pull_en through 1 kohm from the bench, and the function and testmode benches run the logic through ngspice's d_cosim with kit buffers on its outputs.
+The benches simulate the extracted pump core and flying capacitors inside the schematic of the rest of the macro, with estimated wire loads on the nets between blocks. The input power leaves out the test logic's share, because the logic has not been through its place-and-route flow yet. The load, skew, startup and restart benches start from a converged operating point, with 1 Tohm from every node to ground and the floating pre-charge gates set to their parked or settled values. The function and testmode benches start from every node at 0 V and ramp VIN, as a real power-up does. The load, skew and restart benches drive pump_en and pull_en through 1 kohm from the bench, and the function and testmode benches run the logic through ngspice's d_cosim with kit buffers on its outputs.
+
+## Open items
+
+`signoff/pending` lists what is not built yet: the real-number model and its bench (model_vout), the logic's Icarus bench around the model (logic_bench), the logic's OpenROAD flow (logic_setup_slack, logic_hold_slack, logic_route), and the two faults that wait for those parts. Every binding row that is built is met.
