@@ -19,10 +19,7 @@ rpull_en pull_en_src pull_en 1k
 xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
 iload vout 0 50u
 
-* Tie every node to ground through 1 Tohm, so that the operating point converges.
-* Nodes reached only through off transistors, and floating gates behind the 55 mohm series
-* resistor of the kit's MIM model, otherwise leave the matrix singular. The tie leaks 1 pA/V.
-.option rshunt=1e12
+.include $ROOT/benches/curb_operating_point.inc
 
 * Start from a converged operating point with both halves in pre-charge, as before the first
 * clock edge. Each pre-charge gate floats on its cap, so it is set to its boosted level.

@@ -20,10 +20,7 @@ rpump_en pump_en_src pump_en 1k
 xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
 iload vout 0 50u
 
-* Tie every node to ground through 1 Tohm, so that the operating point converges.
-* Nodes reached only through off transistors, and floating gates behind the 55 mohm series
-* resistor of the kit's MIM model, otherwise leave the matrix singular. The tie leaks 1 pA/V.
-.option rshunt=1e12
+.include $ROOT/benches/curb_operating_point.inc
 
 * Start from a converged operating point in the parked state that the pull leaves, with VPUMP
 * at VIN, VDRV and the Mp gates at ground and PARK high. The pre-charge gates float once VDRV

@@ -35,10 +35,7 @@ cpgood_load pgood 0 5f
 cdone_load done 0 50f
 csdo_load sdo 0 50f
 
-* Tie every node to ground through 1 Tohm, so that the operating point converges.
-* Nodes reached only through off transistors, and floating gates behind the 55 mohm series
-* resistor of the kit's MIM model, otherwise leave the matrix singular. The tie leaks 1 pA/V.
-.option rshunt=1e12
+.include $ROOT/benches/curb_operating_point.inc
 
 * Start from a converged operating point with reset low, so the pump is parked and the
 * pull-up holds VPUMP at VIN. The pre-charge gates float, so they are set near VIN.
