@@ -52,7 +52,7 @@ The project's own rows hold the device stress. The lv figure is the largest gate
 | Droop after the release, start-up, power-up and test restart | at most 100 mV | 67.8 mV | 63.8 mV | 65.7 mV | met |
 | Reverse bias at 50 uA, in start-up and power-up | at most 12 V | 2.49 V | 2.38 V | 2.59 V | met |
 
-The count in test mode read 49, 64 and 33 cycles at tt, slow and fast, against 48.3, 63.9 and 32.6 cycles measured from the restart to the PGOOD rise. The input power at slow and fast was 0.235 and 0.295 mW. The whole CI run took 950 s on 8 cores.
+The count in test mode read 49, 64 and 33 cycles at tt, slow and fast, against 48.3, 63.9 and 32.6 cycles measured from the restart to the PGOOD rise. The input power at slow and fast was 0.235 and 0.295 mW. The whole CI run, from a fresh clone with an empty HOME, took 1027 s on 8 cores.
 
 The last line of the CI run for `signoff/curb.toml` is `SIGNOFF OPEN`: every failure in it is listed in `signoff/pending`, with its reason. The run of `signoff/curb_core.toml` ends `SIGNOFF PASS`.
 
