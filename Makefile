@@ -8,9 +8,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/curb_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all schematics check-schematics netlist rtl test tt signoff clockloss clean
-all: netlist rtl layout
+all: netlist rtl layout gates
 
-# leaf schematics are typed out from their descriptions in xschem/gen
+# the regular arrays (divider and flycap) are typed out from their descriptions in xschem/gen
 schematics:
 	tclsh xschem/gen/generate.tcl
 
@@ -19,8 +19,8 @@ check-schematics:
 	@cp -r xschem build/schcheck/
 	@tclsh build/schcheck/xschem/gen/generate.tcl >/dev/null
 	@diff -r -q xschem build/schcheck/xschem >/dev/null || \
-	  { echo "schematics differ from their descriptions, run make schematics"; exit 1; }
-	@echo "schematics match their descriptions"
+	  { echo "array schematics differ from their descriptions, run make schematics"; exit 1; }
+	@echo "array schematics match their descriptions"
 
 netlist: $(NETLISTS)
 
@@ -40,15 +40,39 @@ build/rtl/curb_test.vvp: rtl/curb_test.sv
 	iverilog -g2012 -o $@ $<
 
 test: all check-schematics
+	tclsh tests/schematics/run.tcl
 	tclsh tests/logic/run.tcl
+	tclsh tests/flow/run.tcl
 	$(MAKE) --no-print-directory test-meas
+	$(MAKE) --no-print-directory test-model
 	$(MAKE) --no-print-directory test-rules
 	$(MAKE) --no-print-directory rules
 
-# stress and droop measurements against known signals
+# stress, droop and load bench measurements against known signals
 .PHONY: test-meas
 test-meas: netlist
 	tclsh tests/meas/run.tcl
+	tclsh tests/load/run.tcl
+
+# model fit against known answers, and the model's own equations in Icarus
+.PHONY: test-model
+test-model:
+	tclsh tests/model/run.tcl
+
+# test logic through the stock flow, and its routed netlist on the kit's cells
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/curb_test/base
+FLOW_SOURCES := rtl/curb_test.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+CELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.PHONY: flow gates
+flow: $(FLOW_RESULTS)/6_final.v
+
+$(FLOW_RESULTS)/6_final.v: $(FLOW_SOURCES)
+	tclsh flow/run.tcl build/flow || { rm -f $@; exit 1; }
+
+gates: build/flow/curb_test_gates.spice
+
+build/flow/curb_test_gates.spice: $(FLOW_RESULTS)/6_final.v flow/gates.tcl
+	tclsh flow/gates.tcl $< $(CELL_SPICE) $@
 
 # whole macro from power-up at the typical corner
 tt: all

@@ -1,8 +1,9 @@
 * CURB load bench: 50 uA, pre-charged, 1.2 us simulated
 * CPU: about 115 s a corner, one ngspice thread, measured in a whole sign-off run
-* The extracted core raised it from about 80 s on the schematic core.
+* The extracted core raised it from about 80 s on the schematic core. benches/load/run.tcl
+* runs this deck beside the test logic's own deck and adds the two powers.
 
-.param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0
+.param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0 iload=50u
 .param stress_from=0.8u stress_to=1.2u
 .include $ROOT/benches/curb_stimulus.inc
 .include $ROOT/spice/curb_pump.spice
@@ -15,7 +16,7 @@ vpull_en pull_en_src 0 0
 rpull_en pull_en_src pull_en 1k
 
 xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
-iload vout 0 50u
+iload vout 0 {iload}
 
 .include $ROOT/benches/curb_operating_point.inc
 
@@ -36,11 +37,12 @@ iload vout 0 50u
 .meas tran ratio param='vout_avg/vin_avg'
 .meas tran ripple_mv param='(vout_max-vout_min)*1000'
 
-* power from the supply and both clock sources
+* power of the analog part from the supply and both clock sources
 .meas tran p_supply avg par('-v(vsupply)*i(vsupply)') from=0.8u to=1.2u
 .meas tran p_clk1 avg par('-v(clk1_src)*i(vclk1)') from=0.8u to=1.2u
 .meas tran p_clk2 avg par('-v(clk2_src)*i(vclk2)') from=0.8u to=1.2u
-.meas tran pin_mw param='(p_supply+p_clk1+p_clk2)*1000'
+.meas tran pump_mw param='(p_supply+p_clk1+p_clk2)*1000'
+.meas tran load_ua param='iload*1e6'
 
 .include $ROOT/benches/curb_stress.meas
 .end

@@ -90,8 +90,35 @@ Reset from time zero never reached the logic
 d_cosim time warnings
    With a 1 ps delay d_cosim reported that XSPICE time was behind its own. A delay of 10 ps removes the warning.
 
+Hold buffers on the PGOOD synchroniser
+   The first run of the stock flow inserted 59 hold buffers, with -0.444 ns of hold slack at the first PGOOD synchroniser flop. PGOOD had a 0 ns input delay although it has no clock, and the 0.25 ns setup uncertainty was applied to hold as well. PGOOD now has a hold-only false path, because it enters a two-flop synchroniser, and the hold uncertainty and margin are 0.05 ns. The flow then inserts no hold buffer.
+
+A check that ran before its edge
+   The logic bench's check at the end of the pull fired before pull_en had risen, and failed a correct design. It now waits for the rise first.
+
+Real-number model
+-----------------
+
+PGOOD of the model 33 ns early
+   A start-up fitted through the 10% and 90% points put the model's PGOOD 1.6 cycles ahead of the transistors' at tt, because the soft-start rise is S-shaped and not a delayed exponential. The fit now passes through the PGOOD trip and the 90% point, so the model's PGOOD time matches the transistors' to within 1 ns at every corner.
+
+Ripple in steps of 10 uV
+   The model bench first took the ripple as the difference of two printed extremes, and ngspice's echo prints six digits, so the ripple came in 10 uV steps. The deck now measures the peak-to-peak value itself.
+
+Two comparator delays
+   The comparator falls 25 to 40% faster than it rises. The model has one delay and takes the rising one, which the test count sees. The bench prints both.
+
+Schematics
+----------
+
+Mismatch follows the order of devices
+   The first drawn schematics netlisted the same devices in another order, and the PGOOD trip at tt moved from 1.885 to 1.915 V to 1.882 to 1.917 V at 3 sigma, because each mismatch sample draws its devices in netlist order. Every drawn schematic keeps its devices in the order of the generated one, and the schematic test fails on a change of order.
+
 Benches
 -------
+
+Load bench 16 times slower with the routed logic
+   With the logic's 1,554 kit transistors in the same deck as the pump, the load bench took 1,860 s of CPU at tt and ran into signoff's 30-minute limit, because device evaluation dominates. Tighter and looser tolerances and the KLU solver changed little. The logic now runs in a deck of its own, 120 ns long, beside the analog deck, and the load bench adds the two powers. The bench takes about 150 s.
 
 Power-up from a failed operating point
    With every source at 0 V the operating point has floating gates and capacitor nodes, and the failed solution started VPUMP near -1.2 V, which showed up as 0.8 V of false forward bias. The function bench starts every node at 0 V (uic), as a real power-up does.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan against the specification added the last five rows. Each row gives the failing case, its severity, the fix or the reason for none, and the run that covers it. A covering run named here is a bench in ``signoff/curb.toml`` unless it is called a make target. Rows of parts that are not built yet say so, and their cases stand in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan against the specification added the last five rows. Each row gives the failing case, its severity, the fix or the reason for none, and the run that covers it. A covering run named here is a bench in ``signoff/curb.toml`` unless it is called a make target. The last table holds the findings met while the model, the logic's bench and flow, and the drawn schematics were built.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - A taper-4 plate driver sized for the 20 pF flying capacitor switches about 8.6 pF a half, 1.24 mW against 0.6 mW.
      - high
      - The top plate floats during each edge, so the driver sees about 0.4 pF. Its last stage is sized by its share of the transfer loop.
-     - Row input_power (load.pin_mw) at tt. The figure leaves out the test logic until its routed netlist exists.
+     - Row input_power (load.pin_mw) at tt, which includes the test logic simulated from its routed netlist.
    * - Sensing the plate at mid-swing turns a transfer switch on against an unsettled pump node, adding about 2 mV of ripple.
      - medium
      - Plate edges near 100 ps, and the NAND and NOR plate inputs switch near 0.8 and 0.2 of the rail.
@@ -26,11 +26,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - A PGOOD that never rises leaves DONE low, a PGOOD still high after the pull wraps the corrected count, and TEST near a clock edge can split pump_en and pull_en.
      - medium
      - An 8-bit count that ends the test at 255 with the pass bit low, a corrected count clamped at 0, a stuck bit, and a two-flop TEST synchroniser ahead of the pull.
-     - The Icarus bench of the test logic (tests/logic). The row logic_bench is not built yet.
+     - Row logic_bench, whose Icarus bench runs these cases around the model, and tests/logic.
    * - A dead half or a pull-up that never releases leaves VOUT near VIN, which is within 2% of its own final value at once.
      - medium
      - The startup bench runs through the real release and soft start, and prints the whole run length when the final VOUT is below 1.80 VIN.
-     - Row startup. The pump fault that must move the model is not built yet.
+     - Row startup, and the pump fault (a pump-node load entered 100 times too large), which the row model_open_ratio catches.
    * - Input clocks lost without reset leave the pump enabled, VOUT droops below VIN under load and the transfer wells conduct.
      - medium
      - The datasheet requires RST_N low from two cycles before the clocks stop until they run again, and a low pump_en parks both halves with the clocks stopped.
@@ -58,7 +58,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - A signed count error lets a stuck SDO pass, and a signed model error lets a low model pass.
      - medium
      - The count error is an absolute value, and a missing DONE or a clear pass bit fails the run. The model error must be absolute too when the model is built.
-     - Row test_count. Row model_vout is not built yet.
+     - Rows test_count and model_vout, whose error is printed as an absolute value.
    * - The startup bench took an unsettled end value as the final output.
      - medium
      - Benches share no results, so the final value comes from the same run and is only taken where the last 400 ns agree within 2 mV. Otherwise the bench prints the whole run length.
@@ -123,3 +123,45 @@ The changed sequence was reviewed by hand against the specification alone, with 
      - low
      - None needed while the ramp outruns the dip.
      - Row startup_droop, which a chattering pull-up would raise.
+
+Findings of the model, the logic flow and the drawn schematics
+--------------------------------------------------------------
+
+These findings were met while the real-number model, the logic's bench and flow, the logic's share of the input power and the drawn schematics were built. None changes the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A start-up fitted as a delayed exponential through its 10% and 90% points puts the model's PGOOD 33 ns early at tt, because the soft-start rise is S-shaped.
+     - medium
+     - The fit passes through the PGOOD trip and the 90% point, so the model's PGOOD time is exact at the trip.
+     - The model bench, which prints the PGOOD time of the model and of the transistors at every corner.
+   * - The comparator falls 25 to 40% faster than it rises, and the model has a single delay.
+     - low
+     - The model uses the rising delay, which the test count sees. The falling one is printed.
+     - The model bench's printed figures.
+   * - No realistic pump slip raises the output resistance past 3420 ohm, the value at which the specification's 1.95 open-circuit ratio falls to 1.80 at 50 uA and 1.14 V, so a fault aimed at that row would need an unrealistic slip.
+     - low
+     - The pump fault moves the open-circuit VOUT of the model instead, which has about 2% of margin.
+     - Rows model_open_ratio and model_rout, and the pump fault.
+   * - PGOOD has no clock, and a 0 ns input delay with the setup uncertainty counted for hold made the flow insert 59 hold buffers at the PGOOD synchroniser.
+     - low
+     - A hold-only false path from PGOOD, which enters a two-flop synchroniser, and 0.05 ns of hold uncertainty and margin.
+     - Rows logic_setup_slack and logic_hold_slack.
+   * - The routed logic's 1,554 transistors in the load deck made the load bench 16 times slower, past signoff's 30-minute limit for one run.
+     - medium
+     - The logic runs in a deck of its own beside the analog deck, at the same corner, and the load bench adds the two powers.
+     - Row input_power, and the load bench's CPU time in the README.
+   * - The logic's power was taken while it counts out its pull after reset, not in the idle state that a running pump sees.
+     - low
+     - None. The count toggles more flops than the idle state, so the figure bounds the running share from above.
+     - Row input_power.
+   * - Mismatch samples draw their devices in netlist order, so a schematic that lists the same devices in another order moves the PGOOD trip by up to 3 mV at 3 sigma.
+     - low
+     - The drawn schematics keep the devices in the order of the generated ones, and the schematic test fails on a change of order.
+     - ``make test`` (tests/schematics) and row pgood_trip.

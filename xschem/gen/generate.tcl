@@ -3,7 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set xschem_dir [file dirname $here]
-set all_cells {ctrlgen clkdrv softstart pump_core flycap filter divider cmp pullup}
+set all_cells {flycap divider}
 
 # Build one cell in its own interpreter so descriptions cannot leak variables
 proc generate {cell} {

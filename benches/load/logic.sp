@@ -1,0 +1,43 @@
+* CURB load bench, share of the test logic
+* 120 ns simulated, about 150 s of one ngspice thread a corner
+.include @header@
+.include @cells@
+.include @root@/build/flow/curb_test_gates.spice
+.include @root@/spice/curb_logic_gates.spice
+
+* supply, CLKIN1 and the tester pins as in the analog bench
+vsupply vsupply 0 {vdd}
+rsupply vsupply vin 1
+vclk1 clk1_src 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
+rclk1 clk1_src clkin1 100
+vrst rst_src 0 pwl(0 0 1n 0 1.1n {vdd})
+rrst rst_src rst_n 1k
+vtest test_src 0 0
+rtest test_src test 1k
+
+* PGOOD high, as from the comparator of a settled pump
+vpgood pgood_src 0 {vdd}
+rpgood pgood_src pgood 1k
+
+* The logic counts out its pull over the measured cycles, which toggles more than its idle
+* RUN state, so the share is an upper bound for a running pump.
+xlogic clkin1 rst_n test pgood pull_en pump_en done sdo vin 0 curb_logic_gates
+cpull_en pull_en 0 5f
+cpump_en pump_en 0 5f
+cdone done 0 50f
+csdo sdo 0 50f
+
+.control
+save v(vsupply) v(clk1_src) i(vsupply) i(vclk1)
+tran 20p 120n
+
+* power over the four cycles after the first two
+let supply_power = -v(vsupply)*i(vsupply)
+let clock_power = -v(clk1_src)*i(vclk1)
+meas tran p_supply avg supply_power from=40n to=120n
+meas tran p_clk avg clock_power from=40n to=120n
+echo "logic_supply_w = $&p_supply"
+echo "logic_clock_w = $&p_clk"
+quit
+.endc
+.end
