@@ -81,6 +81,11 @@ tt: all
 signoff: all
 	signoff run $(CONFIG)
 
+# datasheet curves from load, start-up and PGOOD runs, outside CI
+.PHONY: curves
+curves: all
+	tclsh doc/curves.tcl
+
 # clocks stopped for 3 us under reset at 50 uA, too long for CI
 clockloss: all
 	signoff sim sweeps/curb_sweeps.toml clockloss --corner tt

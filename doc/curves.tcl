@@ -10,6 +10,11 @@ set corners {tt slow fast}
 set loads {0 10u 25u 50u 75u 100u}
 set jobs 3
 
+if {[catch {exec gnuplot -e {set terminal pngcairo}} message]} {
+    puts stderr "curves: gnuplot with its pngcairo terminal is needed: $message"
+    exit 1
+}
+
 # Read the figures that a run printed
 # A figure that is missing or not a number stops the script, so no curve is drawn from a gap.
 proc read_figures {log names} {

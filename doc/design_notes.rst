@@ -120,6 +120,9 @@ Benches
 Load bench 16 times slower with the routed logic
    With the logic's 1,554 kit transistors in the same deck as the pump, the load bench took 1,860 s of CPU at tt and ran into signoff's 30-minute limit, because device evaluation dominates. Tighter and looser tolerances and the KLU solver changed little. The logic now runs in a deck of its own, 120 ns long, beside the analog deck, and the load bench adds the two powers. The bench takes about 150 s.
 
+Logic deck six times slower at slow
+   At slow (ss, -40 C) the logic's own deck took about 900 s of CPU against 150 s at tt, for the same number of time points. The sparse factorisation took 80% of it. The deck uses the KLU solver, which gave the same figures in a sixth of the time.
+
 Power-up from a failed operating point
    With every source at 0 V the operating point has floating gates and capacitor nodes, and the failed solution started VPUMP near -1.2 V, which showed up as 0.8 V of false forward bias. The function bench starts every node at 0 V (uic), as a real power-up does.
 

@@ -1,9 +1,13 @@
 * CURB load bench, share of the test logic
-* 120 ns simulated, about 150 s of one ngspice thread a corner
+* 120 ns simulated, about 150 s of one ngspice thread a corner with KLU
 .include @header@
 .include @cells@
 .include @root@/build/flow/curb_test_gates.spice
 .include @root@/spice/curb_logic_gates.spice
+
+* Use the KLU solver. With the default solver the factorisation took six times the CPU at
+* slow (ss, -40 C), for the same figures.
+.option klu
 
 * supply, CLKIN1 and the tester pins as in the analog bench
 vsupply vsupply 0 {vdd}

@@ -98,7 +98,9 @@ bash .ci/setup && make tt
 bash .ci/setup && make test
 ```
 
-`make signoff` runs the whole sign-off of `signoff/curb.toml`, and `bash .ci/run` is what CI runs: it builds the netlists, the logic and the layout, runs `make test`, and runs `signoff run` on every configuration in `signoff/`. The project needs these tools, all of which are on the machine image: `signoff` (the sign-off command), ngspice 45 with XSPICE and its `ivlng` co-simulation library, xschem, Icarus Verilog, KLayout with its Python module, Magic and Netgen (which `signoff` runs for LVS and extraction), the IHP SG13G2 kit under `PDK_ROOT`, GNU Make and Tcl. `.ci/setup` installs Make, rsync, Tcl, git and patch from Debian where they are missing, and stops if a design tool, the klayout Python module or the kit is missing.
+`make signoff` runs the whole sign-off of `signoff/curb.toml`, and `bash .ci/run` is what CI runs: it builds the netlists, the logic, its routed netlist and the layout, runs `make test`, and runs `signoff run` on every configuration in `signoff/`. `make curves` draws the datasheet's curves (see the datasheet, `doc/datasheet.rst`).
+
+The project needs these tools, all of which are on the machine image: `signoff` (the sign-off command), ngspice 45 with XSPICE and its `ivlng` co-simulation library, xschem, Icarus Verilog, KLayout with its Python module, Magic and Netgen (which `signoff` runs for LVS and extraction), OpenROAD, Yosys and OpenROAD-flow-scripts at `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, GNU Make and Tcl. `.ci/setup` installs Make, rsync, Tcl, git and patch from Debian where they are missing, and stops if a design tool, the flow scripts, the klayout Python module or the kit is missing. `make curves` also needs gnuplot with its pngcairo terminal (Debian's `gnuplot-nox`), which CI does not use.
 
 Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
@@ -106,20 +108,23 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SI
 
 | Path | What it holds |
 |---|---|
-| `xschem/` | Leaf cells as xschem schematics, one block a file, typed out by `make schematics` from their descriptions in `xschem/gen/` |
-| `spice/` | Hand-written SPICE levels above the leaves (`curb_pump`, `curb_analog`) and the co-simulation wrapper of the logic (`curb_logic`) |
-| `rtl/` | The test logic in SystemVerilog |
+| `xschem/` | Leaf cells as xschem schematics with their symbols, one block a file. The two regular arrays (divider and flycap) are typed out by `make schematics` from their descriptions in `xschem/gen/` |
+| `spice/` | Hand-written SPICE levels above the leaves (`curb_pump`, `curb_analog`), the co-simulation wrapper of the logic (`curb_logic`) and the wrapper of its routed gates (`curb_logic_gates`) |
+| `rtl/` | The test logic and the real-number model in SystemVerilog |
+| `flow/` | The stock OpenROAD flow of the test logic: settings, constraints, timing and the routed netlist's conversion to SPICE |
 | `layout/` | The layout script of the pump core and flying capacitors, and the script of its picture |
 | `rules/` | The project's own LU.b and wide-metal spacing scripts |
-| `benches/` | ngspice decks that `signoff` runs, with their shared stimulus, stress and droop measurements |
+| `benches/` | ngspice decks that `signoff` runs, with their shared stimulus, stress and droop measurements, and the command benches `load`, `model` and `logic` |
 | `sweeps/` | Runs too long for CI: the clock loss and the crossings |
-| `tests/` | The logic testbench, the tests of the measurements and rule scripts, planted faults and test inputs |
+| `tests/` | Tests of the schematics, the logic, the flow's report readers, the model fit and the measurements, planted faults and test inputs |
 | `signoff/` | The sign-off configurations, the copy of the locked limits and the list of open items |
-| `doc/` | Design review, design notes and the core layout picture |
+| `doc/` | Datasheet and its curves, design review, design notes and the core layout picture |
 
 ## Schematics
 
-Each leaf cell is described in a short Tcl file in `xschem/gen/`, which lists its ports and its devices with their sizes and the reason for each size, much like a netlist. `make schematics` types these out as xschem schematics, with every device on a grid and every pin joined by a net label, and `make netlist` turns the schematics into SPICE with xschem. The schematics are generated, so edit the description and run `make schematics`. `make test` fails when a committed schematic differs from its description. Every MOS carries its junction areas and perimeters, and matched devices are separate instances so that each draws its own mismatch. The estimated wire loads of the nets that are still unrouted, between the blocks and to the pins, are plain capacitors labelled as estimates. The drawn cells carry no estimates, because their extraction gives their wiring and the MIM bottom plates.
+Each leaf cell is an xschem schematic with its symbol. The seven cells that are not regular arrays (ctrlgen, clkdrv, softstart, pump core, filter, comparator and pull-up) are drawn with their wires, signal flow from left to right and supplies at the top and bottom, and each device carries the reason for its size. Edit them in xschem. The divider and the flycap are regular arrays, which `make schematics` types out from their descriptions in `xschem/gen/`, and `make test` fails when a committed array schematic differs from its description. `make netlist` turns the schematics into SPICE with xschem.
+
+`tests/schematics/run.tcl` netlists every cell and compares it with the netlist of the generated schematic that it replaced (`tests/cases/schematics/`): the same ports in the same order, and the same devices, models, nodes and parameters, also in the same order, because mismatch samples draw their devices in netlist order. It also checks each symbol's pin order. Every MOS carries its junction areas and perimeters, and matched devices are separate instances so that each draws its own mismatch. The estimated wire loads of the nets that are still unrouted, between the blocks and to the pins, are plain capacitors labelled as estimates. The drawn cells carry no estimates, because their extraction gives their wiring and the MIM bottom plates.
 
 ## Operation
 
