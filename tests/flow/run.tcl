@@ -2,49 +2,35 @@
 # Flow report reader tests
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tests check.tcl]
 source [file join $root flow figures.tcl]
 set cases [file join $root tests cases flow]
-
-set passed 0
-set failed 0
-
-proc score {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-    flush stdout
-}
 
 # Expect a reading
 proc expect_slack {name file setup hold} {
     global cases
     if {[catch {flow_worst_slack [file join $cases $file]} result]} {
-        score $name 0 "read failed: $result"
+        check $name 0 "read failed: $result"
         return
     }
     set ok [expr {[dict get $result setup] == $setup && [dict get $result hold] == $hold}]
-    score $name $ok "got setup [dict get $result setup] and hold [dict get $result hold]"
+    check $name $ok "got setup [dict get $result setup] and hold [dict get $result hold]"
 }
 
 proc expect_violations {name file count} {
     global cases
     if {[catch {flow_route_violations [file join $cases $file]} result]} {
-        score $name 0 "read failed: $result"
+        check $name 0 "read failed: $result"
         return
     }
-    score $name [expr {$result == $count}] "got $result violations"
+    check $name [expr {$result == $count}] "got $result violations"
 }
 
 # Expect a refusal
 proc expect_failure {name command file} {
     global cases
     set failed_as_expected [catch {$command [file join $cases $file]} result]
-    score $name $failed_as_expected "read as $result"
+    check $name $failed_as_expected "read as $result"
 }
 
 # Worst of the corners, in both orders
@@ -89,13 +75,12 @@ set expected [join {
     "xoutput1 Q state_1_ VDD VSS sg13g2_buf_1"
     ".ends small"
 } \n]
-score "small netlist in the kit's pin order" [expr {$ok && [string first $expected $text] >= 0}] $text
-score "fill cell left out and named" [expr {$ok && ![string match "*FILLER_0_0 *" $text]
+check "small netlist in the kit's pin order" [expr {$ok && [string first $expected $text] >= 0}] $text
+check "fill cell left out and named" [expr {$ok && ![string match "*FILLER_0_0 *" $text]
     && [string match "*sg13g2_fill_2 1*" $text]}] $text
 lassign [convert gates_unknown_cell.v] ok text
-score "cell without a SPICE model" [expr {!$ok}] "converted"
+check "cell without a SPICE model" [expr {!$ok}] "converted"
 lassign [convert gates_garbled.v] ok text
-score "garbled netlist" [expr {!$ok}] "converted"
+check "garbled netlist" [expr {!$ok}] "converted"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed != 0}]
+finish

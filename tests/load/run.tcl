@@ -2,22 +2,9 @@
 # Load bench figure tests
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tests check.tcl]
 source [file join $root benches load power.tcl]
 set cases [file join $root tests cases load]
-set passed 0
-set failed 0
-
-proc check {name ok text} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "  ok      $name $text"
-    } else {
-        incr failed
-        puts "  FAILED  $name $text"
-    }
-    flush stdout
-}
 
 proc log {name} {
     global cases
@@ -65,5 +52,4 @@ check efficiency_swapped [expr {![near $swapped 0.4]}] "load and power swapped g
 check efficiency_zero_power [catch {power::efficiency 2.4 50 0} message] $message
 check efficiency_negative_load [catch {power::efficiency 2.4 -50 0.3} message] $message
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed != 0}]
+finish

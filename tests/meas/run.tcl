@@ -2,21 +2,8 @@
 # Stress and droop measurement tests
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tests check.tcl]
 set cases [lsort [glob -directory [file join $root tests cases meas] *.sp]]
-set passed 0
-set failed 0
-
-proc check {name ok text} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "  ok      $name $text"
-    } else {
-        incr failed
-        puts "  FAILED  $name $text"
-    }
-    flush stdout
-}
 
 foreach deck $cases {
     set case [file rootname [file tail $deck]]
@@ -157,5 +144,4 @@ if {[llength $netlists] < 10} {
     close $handle
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed != 0}]
+finish

@@ -2,22 +2,9 @@
 # CURB model fit and model tests
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tests check.tcl]
 set cases [file join $root tests cases model]
 source [file join $root benches model fit.tcl]
-set passed 0
-set failed 0
-
-proc check {name ok {text ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "  ok      $name"
-    } else {
-        incr failed
-        puts "  FAILED  $name: $text"
-    }
-    flush stdout
-}
 
 # Compare within 0.1%, which catches a factor of 2 or a swapped sign
 proc near {got expected} {
@@ -121,5 +108,4 @@ if {[catch {exec iverilog -g2012 -o $image [file join $root rtl curb_model.sv] \
     }
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

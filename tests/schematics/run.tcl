@@ -2,25 +2,12 @@
 # Schematic netlist tests
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tests check.tcl]
 set references [file join $root tests cases schematics]
 set output [file join $root build schematics]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set rcfile [file join $pdk_root ihp-sg13g2 libs.tech xschem xschemrc]
 set env(PDK) ihp-sg13g2
-set passed 0
-set failed 0
-
-proc check {name ok text} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "  ok      $name $text"
-    } else {
-        incr failed
-        puts "  FAILED  $name $text"
-    }
-    flush stdout
-}
 
 # Read a netlist into a dictionary of ports, pin directions and devices
 # A netlist that cannot be read raises an error with the reason.
@@ -197,5 +184,4 @@ foreach {case reference} {
     check $case [expr {[llength $differences] > 0}] [lindex $differences 0]
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed != 0}]
+finish
