@@ -41,30 +41,33 @@ proc run {args} {
 }
 
 # Sweep the load bench, then run the start-up and the PGOOD samples
-file delete -force $out
-file mkdir $out
-run signoff sim $config load --corner [join $corners ,] --samples 0 --at iload=[join $loads ,] \
-    -j $jobs --out $out/load > $out/load.log
-run signoff sim $config startup --corner tt --samples 0 --out $out/startup > $out/startup.log
-run signoff sim $config pgood --corner [join $corners ,] --samples 40 -j $jobs \
-    --out $out/pgood > $out/pgood.log
+# With the argument "plot", only the curves are drawn again from the last runs.
+if {$argv ne "plot"} {
+    file delete -force $out
+    file mkdir $out
+    run signoff sim $config load --corner [join $corners ,] --samples 0 --at iload=[join $loads ,] \
+        -j $jobs --out $out/load > $out/load.log
+    run signoff sim $config startup --corner tt --samples 0 --out $out/startup > $out/startup.log
+    run signoff sim $config pgood --corner [join $corners ,] --samples 40 -j $jobs \
+        --out $out/pgood > $out/pgood.log
 
-# Write the start-up waveform
-# The start-up deck writes no waveform, so its deck is run again with one wrdata line added.
-set folder $out/startup/spec/startup/tt
-set handle [open $folder/run.sp r]
-set deck [read $handle]
-close $handle
-if {![regsub -line {^(tran 20p .*)$} $deck "\\1\nwrdata startup_wave.txt v(vout) v(vin) v(pump_en) v(pgood)" deck]} {
-    error "the start-up deck has no tran line"
+    # Write the start-up waveform
+    # The start-up deck writes no waveform, so its deck is run again with one wrdata line added.
+    set folder $out/startup/spec/startup/tt
+    set handle [open $folder/run.sp r]
+    set deck [read $handle]
+    close $handle
+    if {![regsub -line {^(tran 20p .*)$} $deck "\\1\nwrdata startup_wave.txt v(vout) v(vin) v(pump_en) v(pgood)" deck]} {
+        error "the start-up deck has no tran line"
+    }
+    regsub {\.save v\(vin\) v\(vout\) v\(pump_en\)} $deck {.save v(vin) v(vout) v(pump_en) v(pgood)} deck
+    set handle [open $folder/wave.sp w]
+    puts -nonewline $handle $deck
+    close $handle
+    file copy -force $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
+    puts "start-up waveform at tt"
+    exec sh -c "cd $folder && PDK=ihp-sg13g2 ngspice -b wave.sp > wave.log 2>&1"
 }
-regsub {\.save v\(vin\) v\(vout\) v\(pump_en\)} $deck {.save v(vin) v(vout) v(pump_en) v(pgood)} deck
-set handle [open $folder/wave.sp w]
-puts -nonewline $handle $deck
-close $handle
-file copy -force $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
-puts "start-up waveform at tt"
-exec sh -c "cd $folder && PDK=ihp-sg13g2 ngspice -b wave.sp > wave.log 2>&1"
 
 # Gather the load sweep
 set names {load_ua vout_avg ratio ripple_mv pin_mw efficiency}
@@ -104,7 +107,7 @@ close $handle
 # Draw the curves
 set plot [open $out/curves.gp w]
 puts $plot [string map [list @OUT@ $out] {
-set terminal pngcairo size 640,420 font "sans,10"
+set terminal pngcairo size 640,420 font "sans,10" noenhanced
 set grid
 set key bottom left
 
@@ -130,13 +133,14 @@ plot "@OUT@/load_tt.dat" using 1:4 with linespoints title "tt", \
      "@OUT@/load_fast.dat" using 1:4 with linespoints title "fast"
 
 set output "doc/curve_startup.png"
-set key center right
+set key top left
 set xlabel "Time (us)"
 set ylabel "Voltage (V)"
-plot "@OUT@/startup/spec/startup/tt/startup_wave.txt" using ($1*1e6):2 with lines title "VOUT", \
-     "" using ($1*1e6):4 with lines title "VIN", \
+set yrange [-0.1:2.6]
+plot "@OUT@/startup/spec/startup/tt/startup_wave.txt" using ($1*1e6):2 with lines linewidth 2 title "VOUT", \
      "" using ($1*1e6):6 with lines title "pump_en", \
      "" using ($1*1e6):8 with lines title "PGOOD"
+set yrange [*:*]
 
 set output "doc/curve_pgood_trip.png"
 set key off

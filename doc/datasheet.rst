@@ -115,12 +115,206 @@ The characterization below was run with these typical source conditions: VIN thr
 Electrical characteristics
 --------------------------
 
-@@CHARACTERISTICS@@
+All figures are from the sign-off run described at the end of this datasheet. The minimum and maximum are taken over the three corners (slow, tt and fast, see below), and the typical figure is the tt corner. The PGOOD trip gives the lowest and highest mean plus and minus three sigma over the corners, and the typical figure is the trip without mismatch. "Extracted core" means that the pump core and the flying capacitors are simulated from their extracted layout and the other blocks from their schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 8 8 8 8 18
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run and view
+   * - VOUT
+     - 50 uA
+     - 2.213
+     - 2.338
+     - 2.456
+     - V
+     - load, extracted core
+   * - VOUT/VIN
+     - 50 uA
+     - 1.941
+     - 1.949
+     - 1.950
+     - 
+     - load, extracted core
+   * - VOUT/VIN, divider as the only load
+     - CLKIN2 1 ns early or late
+     - 1.988
+     - 1.991
+     - 1.991
+     - 
+     - skew, extracted core
+   * - Open-circuit VOUT/VIN
+     - fitted at 0 and 100 uA
+     - 1.989
+     - 1.991
+     - 1.991
+     - 
+     - model, fitted to the extracted core
+   * - Output resistance
+     - fitted at 0 and 100 uA
+     - 991
+     - 1025
+     - 1140
+     - ohm
+     - model, fitted to the extracted core
+   * - Filtered ripple, peak to peak
+     - 50 uA
+     - 0.56
+     - 0.56
+     - 0.81
+     - mV
+     - load, extracted core
+   * - Ripple slope
+     - fitted at 0 and 100 uA
+     - 10.1
+     - 10.1
+     - 14.3
+     - uV/uA
+     - model, fitted to the extracted core
+   * - Start-up, pump enable to within 2% of the final VOUT
+     - 50 uA
+     - 0.62
+     - 0.90
+     - 1.11
+     - us
+     - startup, extracted core
+   * - Pump enable to PGOOD rising
+     - 50 uA
+     - 0.66
+     - 0.97
+     - 1.29
+     - us
+     - model bench, extracted core
+   * - Largest fall of VOUT below VIN after the pull-up releases
+     - 50 uA, start-up, power-up and test restart
+     - 
+     - 68
+     - 68
+     - mV
+     - startup, function and testmode, extracted core
+   * - PGOOD rising trip, mean and 3 sigma of mismatch
+     - 40 samples a corner
+     - 1.884
+     - 1.900
+     - 1.915
+     - V
+     - pgood, schematic
+   * - PGOOD hysteresis
+     - 
+     - 
+     - 0
+     - 
+     - mV
+     - model bench, schematic
+   * - Comparator delay, rising
+     - VOUT ramp through the trip
+     - 220
+     - 296
+     - 391
+     - ns
+     - model bench, schematic
+   * - Comparator delay, falling
+     - VOUT ramp through the trip
+     - 155
+     - 191
+     - 227
+     - ns
+     - model bench, schematic
+   * - Pull to VIN, time constant
+     - restart, 50 uA
+     - 64
+     - 77
+     - 81
+     - ns
+     - model bench, extracted core
+   * - Input power
+     - 50 uA, test logic included
+     - 0.282
+     - 0.314
+     - 0.360
+     - mW
+     - load, extracted core and routed logic
+   * - Test logic share of the input power
+     - 50 MHz, counting
+     - 47
+     - 54
+     - 65
+     - uW
+     - load, routed logic on the kit's cells
+   * - Efficiency, VOUT times load current over input power
+     - 50 uA
+     - 34.1
+     - 37.3
+     - 39.2
+     - %
+     - load, extracted core and routed logic
+   * - Model VOUT against the transistors
+     - 50 uA
+     - 0.02
+     - 0.02
+     - 0.04
+     - mV
+     - model bench, extracted core
+
+The drop of VOUT with load is the output resistance of about 1 kohm, and its open-circuit value is about 1.99 VIN. In the real-number model (``rtl/curb_model.sv``) the settled output is VOUT = VOUT_OPEN * VIN / VIN_FIT - ROUT * ILOAD, and the ripple is RIPPLE_OPEN + RIPPLE_SLOPE * ILOAD. After the pump enable, VOUT stays at VIN for START_DELAY (0.38 to 0.74 us) and then settles with TAU_START (78 to 124 ns). The model's VOUT at 50 uA agrees with the transistors within 0.04 mV at every corner, against the specification's 15 mV.
+
+No lv device sees more than 1.27 V in steady operation or 1.43 V in start-up, power-up, test restart and reset, against 1.32 V and 1.65 V. No junction is forward-biased by more than 0.370 V, and no junction to the substrate is reverse-biased by more than 2.59 V, against the 12 V breakdown of the SG13G2 Process Specification, section 2.
+
+The corners are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 15 20 30
+
+   * - Corner
+     - Transistors
+     - VIN
+     - Temperature
+     - Resistors, capacitors
+   * - slow
+     - ss
+     - 1.14 V
+     - -40 C
+     - high resistance, low capacitance
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 C
+     - typical
+   * - fast
+     - ff
+     - 1.26 V
+     - 105 C
+     - low resistance, low capacitance
+
+The crossings of these ranges (slow and hot, fast and hot at 1.14 V, fast and cold at 1.26 V, and each transistor extreme against the opposite passives) were run outside the sign-off by ``make crossings``, and every row held there. That run predates the drawn schematics and the logic's share of the input power, which changed no circuit.
 
 Typical curves
 --------------
 
-@@CURVES@@
+The curves are drawn by ``make curves`` (``doc/curves.tcl``), which runs the load bench at six loads from 0 to 100 uA at each corner, the startup bench at tt and the pgood bench with 40 mismatch samples at each corner, all with the extracted pump core and flying capacitors and the other blocks as schematics. The efficiency is VOUT times the load current over the input power, with the test logic's share included.
+
+.. figure:: curve_vout_load.png
+
+   VOUT and efficiency against the load current at the three corners.
+
+.. figure:: curve_ripple_load.png
+
+   Filtered ripple, peak to peak, against the load current at the three corners.
+
+.. figure:: curve_startup.png
+
+   Start-up at tt and 50 uA, from the release of the pull-up at 100 ns and the pump enable at 120 ns. The pump_en trace carries the kick of the soft start through the 1 kohm of the bench's source.
+
+.. figure:: curve_pgood_trip.png
+
+   PGOOD rising trip of 40 mismatch samples at each corner, against the specification's 1.825 to 1.975 V.
 
 Power-up, reset and clock loss
 ------------------------------
@@ -173,16 +367,66 @@ The test mode measures the time from a restart of the pump to the PGOOD rise, in
 
 A part passes when the pass bit is 1 and the stuck bit is 0. The pass bit holds the count to the specification's 2 us start-up, and the stuck bit catches a PGOOD that cannot fall. The count is for your records.
 
-@@COUNTS@@
+.. list-table:: Count expected at each corner, at 50 uA
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Count read from SDO
+     - Restart to PGOOD on transistors
+     - Model
+   * - slow
+     - 64
+     - 63.9 cycles
+     - 64.4 cycles
+   * - tt
+     - 49
+     - 48.3 cycles
+     - 48.6 cycles
+   * - fast
+     - 33
+     - 32.6 cycles
+     - 32.8 cycles
+
+The first two columns come from the testmode bench of the sign-off run, which runs the whole macro through power-up and one TEST sequence with the logic co-simulated. The model column is the model bench's PGOOD time after the pump enable (0.972, 1.287 and 0.656 us) in 20 ns cycles. A count outside these figures by more than a few cycles points at the clock, the load or the comparator. From TEST to the last SDO bit a test takes about 115 to 150 cycles at the corners above, and at most about 335 cycles (6.7 us) when PGOOD never rises.
 
 A TEST that is held high through reset starts no test until it falls and rises again.
 
 Integration
 -----------
 
-@@INTEGRATION@@
+The pump core (curb_pump_core, 99.8 by 52.2 um) and the flying capacitors (curb_flycap, 269.5 by 269.5 um) are drawn, DRC clean and LVS matched. The other blocks are schematics with estimated wire loads, so the macro's outline and pin positions are not fixed yet.
+
+Connect the load to VOUT only. The benches load VOUT with a current sink (a resistor in the power-up runs) and nothing else, so a capacitive load on VOUT, such as the photodiode, was not simulated. PGOOD, DONE and SDO are driven by VIN-level gates and were simulated into 5 to 50 fF. VREF feeds a comparator gate and may come from a source of up to 10 kohm.
+
+The test logic runs on CLKIN1 at 50 MHz. It was put through the kit's stock OpenROAD flow and timed at the slow and fast Liberty corners with a 5% derate, with TEST and RST_N arriving up to 4 ns after a rising edge of CLKIN1 and DONE and SDO settling at least 2 ns before the falling edge on which the tester samples them.
 
 How the figures were made
 -------------------------
 
-@@PROVENANCE@@
+Every figure above comes from one sign-off run, ``signoff run signoff/curb.toml``, as ``bash .ci/run`` makes it in a fresh clone of the tree that holds this datasheet (report ``build/signoff/curb/report.json``), unless it names another run. Its benches are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Bench
+     - What it runs
+   * - load
+     - The analog part pre-charged near its final VOUT with 50 uA, and the routed test logic on the kit's cell models in a deck of its own at the same corner, whose powers are added
+   * - skew
+     - The analog part with the divider as the only load and CLKIN2 1 ns early and late
+   * - startup
+     - The release of the pull-up and the soft start at 50 uA
+   * - pgood
+     - A DC sweep of the divider and comparator, with 40 mismatch samples at each corner
+   * - function
+     - The whole macro from a VIN ramp, with the logic co-simulated
+   * - testmode
+     - The whole macro through power-up and one TEST sequence, with the logic co-simulated
+   * - model
+     - Block runs at 0 and 100 uA, a start-up, a pull and a comparator sweep, the model fitted and run in Icarus at 50 uA, and the transistors at 50 uA
+   * - logic, flow
+     - The logic's Icarus testbench around the model, and the stock OpenROAD flow with timing at the slow and fast Liberty corners
+
+In that run the routed test logic had 6.889 ns of setup slack and 0.069 ns of hold slack with a 5% derate, no routing violation, and no failure in its 142 checks around the model and 18 cases of its own. The curves come from ``make curves`` on the same circuit.

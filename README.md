@@ -32,13 +32,18 @@ Every figure below comes from the run `signoff run signoff/curb.toml` of the com
 | VOUT/VIN at 50 uA, stretch | at least 1.88 | 1.949 | 1.941 | 1.950 | extracted core | met |
 | VOUT/VIN, divider only, clkin2 1 ns early and late | at least 1.95 | 1.991 | 1.990 | 1.988 | extracted core | met |
 | Start-up to within 2% at 50 uA, from pump_en | at most 2 us | 0.90 us | 1.11 us | 0.62 us | extracted core | met |
-| Input power at 50 uA, without the logic's share | at most 0.6 mW | 0.260 mW | | | extracted core | met |
+| Input power at 50 uA, with the test logic | at most 0.6 mW | 0.314 mW | | | extracted core, routed logic | met |
 | PGOOD rising trip, mean and 3 sigma of 40 samples | 1.825 to 1.975 V | 1.885 to 1.914 V | 1.885 to 1.914 V | 1.884 to 1.915 V | schematic | met |
 | Whole macro from power-up, VOUT/VIN with PGOOD high | at least 1.80 | 1.947 | 1.938 | 1.949 | extracted core | met |
 | Test count against the restart-to-PGOOD time | at most 2 cycles | 0.69 | 0.10 | 0.40 | extracted core | met |
 | Drawn core alone, VPUMP/VIN at 50 uA (`signoff/curb_core.toml`) | at least 1.80 | 1.977 | 1.973 | 1.976 | extracted | met |
-| Model VOUT against the transistors | at most 15 mV | | | | | not built |
-| Logic bench, setup and hold slack, routing | | | | | | not built |
+| Model VOUT at 50 uA against the transistors | at most 15 mV | 0.02 mV | 0.04 mV | 0.02 mV | model against extracted core | met |
+| Model open-circuit VOUT/VIN (own row) | at least 1.95 | 1.991 | 1.991 | 1.989 | model | met |
+| Model output resistance (own row) | at most 3420 ohm | 1025 ohm | 1140 ohm | 991 ohm | model | met |
+| Logic bench, failed checks and unknown outputs | 0 | 0 | | | Icarus, RTL and model | met |
+| Logic setup slack, slow and fast Liberty with 5% derate | at least 0 | 6.889 ns | | | routed logic | met |
+| Logic hold slack, slow and fast Liberty with 5% derate | at least 0 | 0.069 ns | | | routed logic | met |
+| Logic routing violations | 0 | 0 | | | routed logic | met |
 
 The project's own rows hold the device stress. The lv figure is the largest gate-source, gate-drain or drain-source voltage of the pump core's lv devices. The forward figure is the largest forward bias of any p+ to n-well or n+ to substrate junction of the macro (the pump core, the VDRV and VIN wells of the gate clocks and drivers, the soft start, PARK and the pull-up's switch, shifter and well). The reverse figure is the largest reverse bias of any n+ or n-well to the substrate, held to the 12 V junction breakdown (BVNPW and BVPNW) of the SG13G2 Process Specification, section 2, Process Control Parameters. The droop is the largest fall of VOUT below VIN while pump_en is high.
 
@@ -52,9 +57,9 @@ The project's own rows hold the device stress. The lv figure is the largest gate
 | Droop after the release, start-up, power-up and test restart | at most 100 mV | 67.8 mV | 63.8 mV | 65.7 mV | met |
 | Reverse bias at 50 uA, in start-up and power-up | at most 12 V | 2.49 V | 2.38 V | 2.59 V | met |
 
-The count in test mode read 49, 64 and 33 cycles at tt, slow and fast, against 48.3, 63.9 and 32.6 cycles measured from the restart to the PGOOD rise. The input power at slow and fast was 0.235 and 0.295 mW. The whole CI run, from a fresh clone with an empty HOME, took 1027 s on 8 cores.
+The count in test mode read 49, 64 and 33 cycles at tt, slow and fast, against 48.3, 63.9 and 32.6 cycles measured from the restart to the PGOOD rise. The input power at slow and fast was 0.282 and 0.360 mW, of which the test logic drew 54, 47 and 65 uW at tt, slow and fast. The efficiency at 50 uA (VOUT times the load current over the input power, printed without a limit) was 0.373, 0.392 and 0.341. The whole CI run, from a fresh clone with an empty HOME, took 1616 s on 8 cores.
 
-The last line of the CI run for `signoff/curb.toml` is `SIGNOFF OPEN`: every failure in it is listed in `signoff/pending`, with its reason. The run of `signoff/curb_core.toml` ends `SIGNOFF PASS`.
+Both runs, of `signoff/curb.toml` and of `signoff/curb_core.toml`, end `SIGNOFF PASS`, and `signoff/pending` is empty. Four planted faults are caught: a divider tap moved one unit (row pgood_trip), a pump-node wire load entered as 1.5 pF instead of 15 fF (row model_open_ratio), the pass limit compared with < instead of <= (row logic_bench), and a via left out of the Msn gates in the layout script (LVS of `signoff/curb_core.toml`).
 
 ## Layout
 
@@ -75,7 +80,7 @@ The layout fault, `tests/faults/layout_slip.patch`, leaves out the via from the 
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block once at the crossings of the ranges (`sweeps/curb_crossings.toml`), with the drawn core extracted, and a mismatch run of the load bench with 8 samples at slow. It takes about 13 minutes on 8 cores and is not part of CI. Its last run, on the circuit of the CI run above, met every row.
+`make crossings` runs the shortest bench of each block once at the crossings of the ranges (`sweeps/curb_crossings.toml`), with the drawn core extracted, and a mismatch run of the load bench with 8 samples at slow. It takes about 13 minutes on 8 cores and is not part of CI. Its last run met every row. It was made before the leaf schematics were drawn and before the load bench took in the logic's share, so its load figures have no logic power. The drawn schematics netlist exactly as before (`tests/schematics`), so the circuit is the same.
 
 | Crossing | Process, VIN, temperature, resistors, capacitors | Ripple | VOUT/VIN | Start-up | Forward bias | Droop | Core alone |
 |---|---|---|---|---|---|---|---|
@@ -145,8 +150,35 @@ A count of 255 means that PGOOD never rose, and the pass bit is then low. A TEST
 
 ## Notes on the figures
 
-The benches simulate the extracted pump core and flying capacitors inside the schematic of the rest of the macro, with estimated wire loads on the nets between blocks. The input power leaves out the test logic's share, because the logic has not been through its place-and-route flow yet. The load, skew, startup and restart benches start from a converged operating point, with 1 Tohm from every node to ground and the floating pre-charge gates set to their parked or settled values. The function and testmode benches start from every node at 0 V and ramp VIN, as a real power-up does. The load, skew and restart benches drive pump_en and pull_en through 1 kohm from the bench, and the function and testmode benches run the logic through ngspice's d_cosim with kit buffers on its outputs.
+The benches simulate the extracted pump core and flying capacitors inside the schematic of the rest of the macro, with estimated wire loads on the nets between blocks. The input power includes the test logic, simulated from its routed netlist on the kit's cell models at the same corner. The load, skew, startup and restart benches start from a converged operating point, with 1 Tohm from every node to ground and the floating pre-charge gates set to their parked or settled values. The function and testmode benches start from every node at 0 V and ramp VIN, as a real power-up does. The load, skew and restart benches drive pump_en and pull_en through 1 kohm from the bench, and the function and testmode benches run the logic through ngspice's d_cosim with kit buffers on its outputs.
+
+## Real-number model
+
+`rtl/curb_model.sv` is a real-number model of the macro for logic and system simulation. Its settled output is VOUT = VOUT_OPEN * VIN / VIN_FIT - ROUT * ILOAD and its ripple RIPPLE_OPEN + RIPPLE_SLOPE * ILOAD. After pump_en, VOUT stays at VIN for START_DELAY, while the soft start and the held pull-up keep it there, and then settles with TAU_START. PGOOD follows VOUT through TRIP and TRIP_FALL after CMP_DELAY, and pull_en takes VOUT to VIN with TAU_PULL. Its defaults are the tt fit.
+
+The model bench (`benches/model/model.tcl`, a command bench of `signoff/curb.toml`) fits every parameter at each corner from block runs of the same sign-off run, all with the extracted core: the analog part settled at 0 and 100 uA, a start-up, a pull and a DC sweep of the divider and comparator. It then runs the model in Icarus at 50 uA, simulates the transistors at 50 uA, and prints the absolute difference of the two VOUTs. The fit (`benches/model/fit.tcl`) has its own tests, `make test-model`. The bench takes about 5 minutes of one thread a corner.
+
+| Parameter | tt | slow | fast |
+|---|---|---|---|
+| VOUT_OPEN | 2.3894 V | 2.2698 V | 2.5058 V |
+| ROUT | 1025 ohm | 1140 ohm | 991 ohm |
+| RIPPLE_OPEN, RIPPLE_SLOPE | 0.085 mV, 10.1 uV/uA | 0.076 mV, 11.8 uV/uA | 0.117 mV, 14.3 uV/uA |
+| START_DELAY, TAU_START | 0.573 us, 108 ns | 0.743 us, 124 ns | 0.376 us, 78 ns |
+| TRIP, TRIP_FALL | 1.8998 V | 1.8996 V | 1.8998 V |
+| CMP_DELAY (rising), falling delay printed only | 296 ns, 191 ns | 391 ns, 227 ns | 220 ns, 155 ns |
+| TAU_PULL | 77 ns | 81 ns | 64 ns |
+| PGOOD after pump_en, model and transistors | 0.972 us, 0.972 us | 1.287 us, 1.287 us | 0.656 us, 0.656 us |
+
+## Test logic
+
+The logic bench (`benches/logic/run.tcl`, no corner) runs a self-checking Icarus testbench around `rtl/curb_test.sv` and the model: the power-up sequence, a TEST restart with its count and pass bit checked against the model's own start-up time, PGOOD stuck high, PGOOD that never rises, TEST dropped in each state, and a reset test that counts every unknown output. It also runs the 18 cases of `tests/logic`, which `make test` runs too. The last run had no failure in 142 checks and 18 cases.
+
+`flow/run.tcl` runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) on the logic, with CORNERS = slow fast, the IHP settings for fanout, clock tree, tracks and fill, and the constraints in `flow/curb_test.sdc`. It then times the routed design with OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner a session, with a 5% derate. The flow bench runs it in its own folder and prints the worst setup and hold slack and the routing violations. The report readers have their own tests (`tests/flow`). `make gates` runs the same flow into build/flow and turns its routed netlist (151 cells, 1,554 transistors) into SPICE on the kit's cell models, which the load bench simulates in a deck of its own, beside the analog deck and at the same corner, while the logic counts out its pull after reset. That state toggles more flops than the idle state of a running pump, so the share is an upper bound.
+
+## Datasheet
+
+`doc/datasheet.rst` is the user guide: pins, operating conditions, characteristics over the corners, the power-up, reset and clock-loss rules, and the tester procedure with its expected counts. Its curves are drawn by `make curves` (`doc/curves.tcl`, Tcl driving gnuplot), which takes about 45 minutes on 8 cores.
 
 ## Open items
 
-`signoff/pending` lists what is not built yet: the real-number model and its bench (model_vout), the logic's Icarus bench around the model (logic_bench), the logic's OpenROAD flow (logic_setup_slack, logic_hold_slack, logic_route), and the two faults that wait for those parts. Every binding row that is built is met.
+`signoff/pending` is empty: every row of the specification is built and met, and every fault is in place.
