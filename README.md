@@ -177,7 +177,7 @@ The logic bench (`benches/logic/run.tcl`, no corner) runs a self-checking Icarus
 
 ## Datasheet
 
-`doc/datasheet.rst` is the user guide: pins, operating conditions, characteristics over the corners, the power-up, reset and clock-loss rules, and the tester procedure with its expected counts. Its curves are drawn by `make curves` (`doc/curves.tcl`, Tcl driving gnuplot), which takes about 45 minutes on 8 cores.
+`doc/datasheet.rst` is the user guide: pins, operating conditions, characteristics over the corners, the power-up, reset and clock-loss rules, and the tester procedure with its expected counts. Its curves are drawn by `make curves` (`doc/curves.tcl`, Tcl driving gnuplot), whose last run took 32 minutes on 8 cores while a CI run shared the machine.
 
 ## Open items
 
