@@ -2,6 +2,7 @@
 # CURB test logic bench
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root benches logic testbench.tcl]
 cd $root
 if {[llength $argv] == 1} {
     set work [file normalize [lindex $argv 0]]
@@ -12,29 +13,11 @@ if {[llength $argv] == 1} {
 }
 file mkdir $work
 
-# Build and run one testbench, and return the last line that matches its summary
+# Run one testbench, and stop the bench if it fails to build or to finish
 proc run_bench {name sources pattern} {
     global work
-    set image [file join $work $name.vvp]
-    puts "logic: building $name"
-    flush stdout
-    if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} message]} {
-        puts $message
-        puts "logic: $name did not build"
-        exit 1
-    }
-    set summary ""
-    set pipe [open "|vvp -n $image 2>@1" r]
-    while {[gets $pipe line] >= 0} {
-        if {[string match {*$finish called*} $line]} continue
-        puts $line
-        flush stdout
-        if {[regexp $pattern $line]} {
-            set summary $line
-        }
-    }
-    if {[catch {close $pipe}] || $summary eq ""} {
-        puts "logic: $name ended without a summary"
+    if {[catch {run_testbench $work $name $sources $pattern} summary]} {
+        puts "logic: $summary"
         exit 1
     }
     return $summary
