@@ -57,7 +57,7 @@ The project's own rows hold the device stress. The lv figure is the largest gate
 | Droop after the release, start-up, power-up and test restart | at most 100 mV | 67.8 mV | 63.8 mV | 65.7 mV | met |
 | Reverse bias at 50 uA, in start-up and power-up | at most 12 V | 2.49 V | 2.38 V | 2.59 V | met |
 
-The count in test mode read 49, 64 and 33 cycles at tt, slow and fast, against 48.3, 63.9 and 32.6 cycles measured from the restart to the PGOOD rise. The input power at slow and fast was 0.282 and 0.360 mW, of which the test logic drew 54, 47 and 65 uW at tt, slow and fast. The efficiency at 50 uA (VOUT times the load current over the input power, printed without a limit) was 0.373, 0.392 and 0.341. The whole CI run, from a fresh clone with an empty HOME, took 1616 s on 8 cores. A later CI run of the same circuits, with the test runners sharing one report procedure and these documents written, gave exactly the same figures in 2282 s, while `make curves` shared the machine.
+The count in test mode read 49, 64 and 33 cycles at tt, slow and fast, against 48.3, 63.9 and 32.6 cycles measured from the restart to the PGOOD rise. The input power at slow and fast was 0.282 and 0.360 mW, of which the test logic drew 54, 47 and 65 uW at tt, slow and fast. The efficiency at 50 uA (VOUT times the load current over the input power, printed without a limit) was 0.373, 0.392 and 0.341. The whole CI run, from a fresh clone with an empty HOME, took 1616 s on 8 cores. The last CI run, on the tree with these documents, gave exactly the same figures in 2040 s with nothing else running.
 
 Both runs, of `signoff/curb.toml` and of `signoff/curb_core.toml`, end `SIGNOFF PASS`, and `signoff/pending` is empty. Four planted faults are caught: a divider tap moved one unit (row pgood_trip), a pump-node wire load entered as 1.5 pF instead of 15 fF (row model_open_ratio), the pass limit compared with < instead of <= (row logic_bench), and a via left out of the Msn gates in the layout script (LVS of `signoff/curb_core.toml`).
 
