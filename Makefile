@@ -48,11 +48,12 @@ test: all check-schematics
 	$(MAKE) --no-print-directory test-rules
 	$(MAKE) --no-print-directory rules
 
-# stress, droop and load bench measurements against known signals
+# stress, droop, load and PGOOD trip measurements against known signals
 .PHONY: test-meas
 test-meas: netlist
 	tclsh tests/meas/run.tcl
 	tclsh tests/load/run.tcl
+	tclsh tests/pgood/run.tcl
 
 # model fit against known answers, and the model's own equations in Icarus
 .PHONY: test-model

@@ -1,5 +1,6 @@
-CURB PGOOD trip on the schematic divider and comparator
-* DC sweep of 2401 points, about 0.4 s of CPU a sample
+CURB PGOOD trips on the schematic divider and comparator
+* DC sweeps up and down of 2401 points each, about 0.8 s of CPU a sample
+* benches/pgood/post.tcl measures both trips from the two sweeps.
 
 * Supplies and reference
 Vsupply vin_source 0 {vdd}
@@ -11,29 +12,25 @@ Rreference vref_source vref 10k
 Voutput vout_source 0 1.2
 Routput vout_source vout 600
 
-Xdivider vout tap 0 curb_divider
-Xcomparator tap vref pgood vin 0 curb_cmp
+Xdivider vout tap pgood_b 0 curb_divider
+Xcomparator tap vref pgood pgood_b vin 0 curb_cmp
 
-* Estimated logic input on PGOOD
+* Estimated logic input on PGOOD, and the wire back to the hysteresis switch
 Cpgood pgood 0 3f
+Cpgood_b pgood_b 0 15f
 
 .control
 set num_threads=1
-save v(vout) v(pgood) v(vin) v(tap)
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(pgood) v(vin)
+
+* Sweep up from the low branch, then down from the high one
+* Each sweep starts far from the trips and follows its own branch, as PGOOD switches the divider.
 dc Voutput 1.20 2.40 0.5m
-
-* Measure the trip against half of the supply node
-let half = v(vin)[0] / 2
-let low_start = v(pgood)[0] lt half
-let high_end = v(pgood)[length(v(pgood)) - 1] gt half
-let trip_found = 0
-meas dc trip_found find v(vout) when v(pgood)=$&half rise=1
-
-* Print only a measured trip with PGOOD low below it and high above it
-if (trip_found > 0) & (low_start > 0) & (high_end > 0)
-  echo trip_v = $&trip_found
-else
-  echo pgood trip not found
-end
+wrdata pgood_rise.txt v(vout) v(pgood) v(vin)
+dc Voutput 2.40 1.20 -0.5m
+wrdata pgood_fall.txt v(vout) v(pgood) v(vin)
+quit
 .endc
 .end

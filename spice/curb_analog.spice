@@ -9,12 +9,14 @@ xpump VIN VSS VPUMP VOUT CLKIN1 CLKIN2 PUMP_EN PULL_HOLD curb_pump
 xpullup PULL_EN PULL_HOLD VIN VPUMP VSS curb_pullup
 
 * power-good sense
-xdivider VOUT TAP VSS curb_divider
-xcmp TAP VREF PGOOD VIN VSS curb_cmp
+xdivider VOUT TAP PGOOD_B VSS curb_divider
+xcmp TAP VREF PGOOD PGOOD_B VIN VSS curb_cmp
 
 * estimated wire loads of unrouted nets
 * TAP runs about 150 um from the divider to the comparator at about 0.1 fF/um
 ctap_wire TAP VSS 15f
+* PGOOD_B runs back beside TAP to the hysteresis switch
+cpgood_b_wire PGOOD_B VSS 15f
 * VREF and PGOOD cross the macro to its pins, about 300 um each
 cvref_wire VREF VSS 30f
 cpgood_wire PGOOD VSS 30f

@@ -6,7 +6,8 @@ S {}
 E {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=INN}
-C {opin.sym} 1100 0 0 0 {name=p3 lab=OUT}
+C {opin.sym} 1300 -220 0 0 {name=p3 lab=OUT}
+C {opin.sym} 1300 0 0 0 {name=p6 lab=OUTB}
 C {iopin.sym} 0 -320 0 1 {name=p4 lab=VIN}
 C {iopin.sym} 0 320 0 1 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 0 {name=M1 l=7u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -41,6 +42,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 960 -100 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -100 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.29p ad=0.29p ps=2.58u pd=2.58u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 100 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 N 240 -200 240 -230 {}
@@ -100,7 +107,23 @@ N 920 100 940 100 {}
 N 700 0 920 0 {}
 N 980 -70 980 0 {}
 N 980 0 980 70 {}
-N 980 0 1100 0 {}
+N 980 0 1060 0 {}
+N 1060 0 1060 -220 {}
+N 1060 -220 1300 -220 {}
+N 1060 0 1120 0 {}
+N 1120 -100 1120 0 {}
+N 1120 0 1120 100 {}
+N 1120 -100 1140 -100 {}
+N 1120 100 1140 100 {}
+N 1180 -100 1180 -130 {}
+N 1180 100 1180 130 {}
+N 1180 -70 1180 0 {}
+N 1180 0 1180 70 {}
+N 1180 0 1300 0 {}
+N 980 -320 1180 -320 {}
+N 980 320 1180 320 {}
+N 1180 -130 1180 -320 {}
+N 1180 130 1180 320 {}
 N 0 -320 240 -320 {}
 N 240 -320 500 -320 {}
 N 500 -320 700 -320 {}
@@ -147,4 +170,6 @@ T {gain stage load, equal to M6,
 carries the M3 current} 710 240 0 0 0.2 0.2 {}
 T {output inverter,
 drives one logic input} 990 140 0 0 0.2 0.2 {}
+T {hysteresis driver, high while PGOOD
+is low, drives only the divider switch} 1190 140 0 0 0.2 0.2 {}
 T {Pgood comparator} 0 -400 0 0 0.3 0.3 {}

@@ -1,7 +1,7 @@
-* Netlist of curb_divider from its generated schematic, saved before the leaf cells were drawn
-.subckt curb_divider VOUT TAP VSS
-*.PININFO VOUT:B TAP:B VSS:B
-XR1 n1 VSS VSS rhigh w=2u l=91u m=1 b=0
+* Intended netlist of curb_divider, with the PGOOD hysteresis resistor and its switch
+.subckt curb_divider VOUT TAP SHORT VSS
+*.PININFO VOUT:B TAP:B SHORT:I VSS:B
+XR1 n1 FOOT VSS rhigh w=2u l=91u m=1 b=0
 XR2 n2 n1 VSS rhigh w=2u l=91u m=1 b=0
 XR3 n3 n2 VSS rhigh w=2u l=91u m=1 b=0
 XR4 n4 n3 VSS rhigh w=2u l=91u m=1 b=0
@@ -20,4 +20,6 @@ XR16 n16 n15 VSS rhigh w=2u l=91u m=1 b=0
 XR17 n17 n16 VSS rhigh w=2u l=91u m=1 b=0
 XR18 n18 n17 VSS rhigh w=2u l=91u m=1 b=0
 XR19 VOUT n18 VSS rhigh w=2u l=91u m=1 b=0
+XRH FOOT VSS VSS rhigh w=2u l=6.5u m=1 b=0
+XMH FOOT SHORT VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 .ends
