@@ -1,6 +1,7 @@
 # CURB model fit
 
 namespace eval fit {}
+source [file join [file dirname [file dirname [file normalize [info script]]]] pgood trips.tcl]
 
 # Stop on anything that is not a finite number
 proc fit::require {args} {
@@ -88,7 +89,8 @@ proc fit::pull {t_pull t_fallen} {
     return [dict create tau_pull [expr {$t_fallen - $t_pull}]]
 }
 
-# Check the two trips against the supply
+# Check the two trips against the supply and each other
+# A falling trip less than 1 mV above the rising one is taken as the rising one.
 proc fit::trip {trip trip_fall vin} {
     fit::require trip $trip trip_fall $trip_fall vin $vin
     foreach {name value} [list trip $trip trip_fall $trip_fall] {
@@ -99,7 +101,17 @@ proc fit::trip {trip trip_fall vin} {
     if {$trip_fall > $trip + 1e-3} {
         error "falling trip $trip_fall V lies above the rising trip $trip V"
     }
-    return [dict create trip $trip trip_fall [expr {min($trip, $trip_fall)}]]
+    if {$trip_fall < $trip - 0.1} {
+        error "falling trip $trip_fall V lies more than 0.1 V below the rising trip $trip V"
+    }
+    set trip_fall [expr {min($trip, $trip_fall)}]
+    return [dict create trip $trip trip_fall $trip_fall hysteresis [expr {$trip - $trip_fall}]]
+}
+
+# Fit both trips from the rising and falling sweeps of the divider and comparator
+proc fit::trips {rise_path fall_path vin} {
+    set measured [trips::measure $rise_path $fall_path]
+    return [fit::trip [dict get $measured trip_v] [dict get $measured trip_fall_v] $vin]
 }
 
 # Take the comparator delay from the crossing of the trip to the PGOOD edge

@@ -93,12 +93,12 @@ proc run {} {
     set parameters [dict create vin_fit $vdd]
 
     # PGOOD trips
-    set figures [simulate trip trip.sp [list @half@ $half \
-        @sweep_low@ $vdd @sweep_high@ [expr {2 * $vdd}]]]
-    set parameters [dict merge $parameters [fit::trip [fit::figure $figures trip_rise] \
-        [fit::figure $figures trip_fall] $vdd]]
+    simulate trip trip.sp [list @sweep_low@ $vdd @sweep_high@ [expr {2 * $vdd}]]
+    set parameters [dict merge $parameters \
+        [fit::trips [file join $dir trip_rise.txt] [file join $dir trip_fall.txt] $vdd]]
     report trip_v [dict get $parameters trip] %.4f
     report trip_fall_v [dict get $parameters trip_fall] %.4f
+    report hysteresis_mv [expr {[dict get $parameters hysteresis] * 1e3}] %.2f
 
     # Output and ripple lines from no load and the fit load
     lassign [settled_run open 0] vout_open ripple_open
