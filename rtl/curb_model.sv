@@ -10,7 +10,7 @@ module curb_model #(
   parameter real START_DELAY  = 573e-9,   // s, from pump_en to the start of the rise
   parameter real TAU_START    = 108e-9,   // s, start-up time constant
   parameter real TRIP         = 1.90,     // V, rising PGOOD trip on VOUT
-  parameter real TRIP_FALL    = 1.90,     // V, falling trip (hysteresis, if any)
+  parameter real TRIP_FALL    = 1.885,    // V, falling PGOOD trip on VOUT
   parameter real CMP_DELAY    = 296e-9,   // s, comparator delay
   parameter real TAU_PULL     = 77e-9,    // s, time constant of the pull to VIN
   parameter real COUT         = 64e-12,   // F, reservoir and filter capacitance

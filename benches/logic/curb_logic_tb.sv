@@ -5,7 +5,7 @@ module curb_logic_tb;
 
   localparam realtime PERIOD = 20ns;
   localparam int PULL_CYCLES = 64;
-  localparam int PASS_LIMIT = 100;
+  localparam int PASS_LIMIT = 71;
   localparam real VIN = 1.20;
   localparam real ILOAD = 50e-6;
 
@@ -21,8 +21,13 @@ module curb_logic_tb;
   localparam real LIMIT_DELAY = (PASS_LIMIT - 0.5) * 20e-9 - EDGE_RISE - EDGE_CMP_DELAY;
   localparam real LATE_DELAY = (PASS_LIMIT + 0.5) * 20e-9 - EDGE_RISE - EDGE_CMP_DELAY;
 
-  typedef enum {NORMAL, LIMIT, LATE, WEAK, STUCK} macro_t;
-  localparam int MACROS = 5;
+  // Start-up about six times slower than the slow corner's (TAU_START of 124 ns), which
+  // misses the 2 us start-up row and must fail the screen. Its PGOOD rises mid-cycle.
+  localparam real SLOW_TAU = 755e-9;
+  localparam real START_ROW = 2e-6;
+
+  typedef enum {NORMAL, LIMIT, LATE, SLOW, WEAK, STUCK} macro_t;
+  localparam int MACROS = 6;
   typedef enum {PULL_EN, PUMP_EN, DONE, PGOOD} output_t;
 
   logic clk = 1'b0;
@@ -61,7 +66,7 @@ module curb_logic_tb;
 
   curb_model #(
     .VOUT_OPEN(EDGE_VOUT_OPEN), .VIN_FIT(VIN), .ROUT(EDGE_ROUT), .START_DELAY(LIMIT_DELAY),
-    .TAU_START(EDGE_TAU), .TRIP(EDGE_TRIP), .TRIP_FALL(EDGE_TRIP), .CMP_DELAY(EDGE_CMP_DELAY)
+    .TAU_START(EDGE_TAU), .TRIP(EDGE_TRIP), .CMP_DELAY(EDGE_CMP_DELAY)
   ) macro_limit (
     .vin(vin), .iload(iload), .pump_en(pump_en), .pull_en(pull_en),
     .vout(vout[LIMIT]), .ripple(), .pgood(pgood_of[LIMIT])
@@ -69,10 +74,15 @@ module curb_logic_tb;
 
   curb_model #(
     .VOUT_OPEN(EDGE_VOUT_OPEN), .VIN_FIT(VIN), .ROUT(EDGE_ROUT), .START_DELAY(LATE_DELAY),
-    .TAU_START(EDGE_TAU), .TRIP(EDGE_TRIP), .TRIP_FALL(EDGE_TRIP), .CMP_DELAY(EDGE_CMP_DELAY)
+    .TAU_START(EDGE_TAU), .TRIP(EDGE_TRIP), .CMP_DELAY(EDGE_CMP_DELAY)
   ) macro_late (
     .vin(vin), .iload(iload), .pump_en(pump_en), .pull_en(pull_en),
     .vout(vout[LATE]), .ripple(), .pgood(pgood_of[LATE])
+  );
+
+  curb_model #(.TAU_START(SLOW_TAU)) macro_slow (
+    .vin(vin), .iload(iload), .pump_en(pump_en), .pull_en(pull_en),
+    .vout(vout[SLOW]), .ripple(), .pgood(pgood_of[SLOW])
   );
 
   curb_model #(.TRIP(2.60), .TRIP_FALL(2.60)) macro_weak (
@@ -135,6 +145,11 @@ module curb_logic_tb;
         delay = macro_late.START_DELAY; tau = macro_late.TAU_START;
         trip = macro_late.TRIP; cmp = macro_late.CMP_DELAY;
       end
+      SLOW: begin
+        open = macro_slow.VOUT_OPEN; fit = macro_slow.VIN_FIT; rout = macro_slow.ROUT;
+        delay = macro_slow.START_DELAY; tau = macro_slow.TAU_START;
+        trip = macro_slow.TRIP; cmp = macro_slow.CMP_DELAY;
+      end
       default: begin
         open = macro_normal.VOUT_OPEN; fit = macro_normal.VIN_FIT; rout = macro_normal.ROUT;
         delay = macro_normal.START_DELAY; tau = macro_normal.TAU_START;
@@ -143,6 +158,13 @@ module curb_logic_tb;
     endcase
     target = open * VIN / fit - rout * ILOAD;
     return delay + tau * $ln((target - VIN) / (target - trip)) + cmp;
+  endfunction
+
+  // Start-up of the slow macro from pump_en to within 2% of its final VOUT
+  function automatic real slow_settle_time();
+    real target;
+    target = macro_slow.VOUT_OPEN * VIN / macro_slow.VIN_FIT - macro_slow.ROUT * ILOAD;
+    return macro_slow.START_DELAY + macro_slow.TAU_START * $ln((target - VIN) / (0.02 * target));
   endfunction
 
   // Score one check
@@ -265,6 +287,11 @@ module curb_logic_tb;
           $sformatf("DONE rises on edge %0d after pump_en, not %0d",
                     cycles(pump_rise_at, done_rise_at), done_edge));
     $display("  count %0d, pass %b, stuck %b", shifted[7:0], shifted[9], shifted[8]);
+    if (which == SLOW) begin
+      check(slow_settle_time() > START_ROW,
+            $sformatf("slow macro settles within 2%% in %.2f us, past the 2 us row", slow_settle_time() * 1e6));
+      check(shifted[9] === 1'b0, $sformatf("slow start-up read pass %b with count %0d", shifted[9], shifted[7:0]));
+    end
 
     // Hold TEST, then drop it
     repeat (20) @(posedge clk);
@@ -342,6 +369,47 @@ module curb_logic_tb;
             $sformatf("pull_en high %0d cycles, not %0d", cycles(pull_rise_at, pull_fall_at), PULL_CYCLES));
   endtask
 
+  // Drop TEST for a few cycles between two tests, and check that the second reads the same
+  // TEST changes 2 ns after a rising edge, as a tester within the 4 ns input delay does.
+  task automatic short_gap(int low_cycles);
+    bit seen;
+    logic [9:0] first;
+
+    $display("case: TEST low for %0d cycles between two tests", low_cycles);
+    settle();
+    source = NORMAL;
+    clear_edges();
+    test = 1'b1;
+    wait_level(DONE, 1'b1, 3 + PULL_CYCLES + 300, seen);
+    check(seen, "DONE rises in the first test");
+    repeat (12) @(posedge clk);
+    first = shifted;
+    check(bits_read == 10, $sformatf("tester read %0d bits in the first test", bits_read));
+
+    #2ns;
+    test = 1'b0;
+    repeat (low_cycles) @(posedge clk);
+    #2ns;
+    test = 1'b1;
+    wait_level(DONE, 1'b0, 3, seen);
+    check(seen, "DONE falls between the tests");
+    clear_edges();
+    wait_level(PUMP_EN, 1'b0, 6, seen);
+    check(seen, "pump_en falls for the second test");
+    wait_level(DONE, 1'b1, 3 + PULL_CYCLES + 300, seen);
+    check(seen, "DONE rises in the second test");
+    repeat (12) @(posedge clk);
+    check(bits_read == 10 && shifted === first,
+          $sformatf("second test read %b, the first %b", shifted, first));
+    check(pull_edges == 2 && cycles(pull_rise_at, pull_fall_at) == PULL_CYCLES,
+          $sformatf("second test pulled for %0d cycles", cycles(pull_rise_at, pull_fall_at)));
+
+    settle();
+    test = 1'b0;
+    wait_level(DONE, 1'b0, 4, seen);
+    repeat (5) @(posedge clk);
+  endtask
+
   // Main sequence
   initial begin
     bit seen;
@@ -395,6 +463,7 @@ module curb_logic_tb;
     run_test("typical macro", NORMAL);
     run_test("PGOOD half a cycle inside the pass limit", LIMIT);
     run_test("PGOOD half a cycle past the pass limit", LATE);
+    run_test("start-up six times slower than the slow corner's", SLOW);
     run_test("PGOOD never rises", WEAK);
     run_test("PGOOD stuck high", STUCK);
 
@@ -406,8 +475,9 @@ module curb_logic_tb;
     drop_test("COUNT", dut.COUNT, 80);
     drop_test("SHIFT", dut.SHIFT, -1);
 
-    // The part tests again after the drops
+    // The part tests again after the drops, and after the shortest TEST low time
     run_test("typical macro after the drops", NORMAL);
+    short_gap(2);
 
     $display("case: no unknown output after reset");
     check(unknowns == 0, $sformatf("%0d unknown output values seen", unknowns));
