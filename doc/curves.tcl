@@ -93,7 +93,7 @@ set index 0
 foreach corner $corners {
     incr index
     set sample 0
-    foreach log [lsort [glob $out/pgood/spec/pgood/${corner}_sample_*/run.log]] {
+    foreach log [lsort [glob $out/pgood/spec/pgood/${corner}_sample_*/post.log]] {
         set trip [dict get [read_figures $log trip_v] trip_v]
         puts $handle [format "%g %s" [expr {$index + 0.3 * (($sample % 9) - 4) / 4.0}] $trip]
         incr sample

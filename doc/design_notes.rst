@@ -96,6 +96,12 @@ Hold buffers on the PGOOD synchroniser
 A check that ran before its edge
    The logic bench's check at the end of the pull fired before pull_en had risen, and failed a correct design. It now waits for the rise first.
 
+Slow start-up case counted one cycle high
+   The logic bench's slow start-up first used a time constant of exactly six times the slow corner's (744 ns). The model steps in 1 ns and the clock edges fall on whole nanoseconds, so PGOOD rose exactly on a rising edge, the synchroniser took it one edge later, and the count read 80 against the 79 that the bench worked out. A time constant of 755 ns puts the rise mid-cycle.
+
+Second test read across the first result
+   In the case with TEST low for two cycles between tests, the bench's tester went on sampling SDO while DONE of the first test was still high, and the second frame came out shifted by one bit. The case now waits for DONE to fall before it reads again.
+
 Real-number model
 -----------------
 
