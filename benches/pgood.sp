@@ -1,5 +1,5 @@
 CURB PGOOD trips on the schematic divider and comparator
-* DC sweeps up and down of 2401 points each, about 0.8 s of CPU a sample
+* DC sweeps up and down of 2401 points each, about 1.4 s of CPU a sample with the models loaded
 * benches/pgood/post.tcl measures both trips from the two sweeps.
 
 * Supplies and reference
