@@ -38,7 +38,7 @@ heading {Hysteresis, shorted while PGOOD is low}
 rhigh RH FOOT VSS w=2 l=6.5 {4.6 kohm lowers the falling
     trip about 15 mV, 2 um wide like
     the units so the ratio tracks}
-lv_nmos MH FOOT SHORT VSS VSS w=4 l=0.13 {about 200 ohm at slow, moves
-    the rising trip under 1 mV. FOOT
+lv_nmos MH FOOT SHORT VSS VSS w=4 l=0.13 {150 to 200 ohm, highest hot, moves
+    the rising trip about 1 mV. FOOT
     stays under 10 mV, so a VIN gate
     turns it fully on}
