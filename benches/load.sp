@@ -15,9 +15,10 @@ rpump_en pump_en_src pump_en 1k
 vpull_en pull_en_src 0 0
 rpull_en pull_en_src pull_en 1k
 
-xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
+xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood rst_n rst_logic_n curb_analog
 iload vout 0 {iload}
 
+.include $ROOT/benches/curb_reset.inc
 .include $ROOT/benches/curb_operating_point.inc
 
 * Start from a converged operating point near the settled output, to keep the run short, with

@@ -17,9 +17,10 @@ rpull_en pull_en_src pull_en 1k
 vpump_en pump_en_src 0 pwl(0 0 120n 0 120.1n {vdd})
 rpump_en pump_en_src pump_en 1k
 
-xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
+xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood rst_n rst_logic_n curb_analog
 iload vout 0 50u
 
+.include $ROOT/benches/curb_reset.inc
 .include $ROOT/benches/curb_operating_point.inc
 
 * Start from a converged operating point in the parked state that the pull leaves, with VPUMP

@@ -15,8 +15,8 @@ rrst_n rst_n_src rst_n 1k
 vtest test_src 0 pwl(0 0 2.5u 0 2.5001u {vdd})
 rtest test_src test 1k
 
-xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
-xlogic clkin1 rst_n test pgood pull_en pump_en done sdo vin 0 curb_logic
+xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood rst_n rst_logic_n curb_analog
+xlogic clkin1 rst_logic_n test pgood pull_en pump_en done sdo vin 0 curb_logic
 * Load of 50 uA at 1.9 VIN, as a resistor, because a current sink would pull VOUT
 * below ground while the supply ramps and the pump is parked.
 rload vout 0 {1.9*vdd/50u}

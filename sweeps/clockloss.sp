@@ -28,8 +28,8 @@ rtest test_src test 1k
 .include $ROOT/spice/curb_analog.spice
 .include $ROOT/spice/curb_logic.spice
 
-xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
-xlogic clkin1 rst_n test pgood pull_en pump_en done sdo vin 0 curb_logic
+xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood rst_n rst_logic_n curb_analog
+xlogic clkin1 rst_logic_n test pgood pull_en pump_en done sdo vin 0 curb_logic
 rload vout 0 {1.9*vdd/50u}
 cpgood_load pgood 0 5f
 cdone_load done 0 50f

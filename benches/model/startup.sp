@@ -14,9 +14,10 @@ rpull_en pull_en_src pull_en 1k
 vpump_en pump_en_src 0 pwl(0 0 60n 0 60.1n {vdd})
 rpump_en pump_en_src pump_en 1k
 
-xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood curb_analog
+xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood rst_n rst_logic_n curb_analog
 iload vout 0 50u
 
+.include @root@/benches/curb_reset.inc
 .include @root@/benches/curb_operating_point.inc
 
 * Start from the parked state that a pull leaves. The pre-charge gates float once VDRV has

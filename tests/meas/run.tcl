@@ -123,7 +123,7 @@ if {[llength $netlists] < 10} {
     set top_nodes [regexp -all -inline {\S+} $top_line]
 
     set probes {}
-    foreach file {curb_stress.meas curb_droop.meas} {
+    foreach file {curb_stress.meas curb_droop.meas curb_clockloss.meas curb_operating_point.inc} {
         set handle [open [file join $root benches $file] r]
         foreach {-> probe} [regexp -all -inline {v\(([a-z0-9_.]+)\)} [read $handle]] {
             if {![string match pa_* $probe] && $probe ni $probes} {

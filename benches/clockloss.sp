@@ -1,0 +1,56 @@
+* CURB clock-loss bench: both clocks stop for some cycles with RST_N high at 50 uA, then return
+* CPU: measured below
+
+* The clocks run 150 cycles, so the pump has settled with PGOOD high when they stop at 3.0 us.
+.param missing=8 cycles_before=150
+.param t_stop={2n+cycles_before*20n}
+.param t_return={t_stop+missing*20n}
+.param t_end={t_return+2.8u}
+.param stress_from={t_stop-20n} stress_to={t_end}
+
+* supply through 1 ohm
+vsupply vsupply 0 {vdd}
+rsupply vsupply vin 1
+
+* clocks through 100 ohm with 100 ps edges, both low while they are missing
+vclk1a clk1_mid 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n {cycles_before})
+vclk1b clk1_src clk1_mid pulse(0 {vdd} {t_return} 100p 100p 9.9n 20n)
+rclk1 clk1_src clkin1 100
+vclk2a clk2_mid 0 pulse(0 {vdd} 12n 100p 100p 9.9n 20n {cycles_before})
+vclk2b clk2_src clk2_mid pulse(0 {vdd} {t_return+10n} 100p 100p 9.9n 20n)
+rclk2 clk2_src clkin2 100
+
+vref vref_src 0 0.6
+rref vref_src vref 10k
+
+* reset released at 40 ns and held high from then on
+vrst_n rst_n_src 0 pwl(0 0 40n 0 40.1n {vdd})
+rrst_n rst_n_src rst_n 1k
+vtest test_src 0 0
+rtest test_src test 1k
+
+.include $ROOT/spice/curb_pump.spice
+.include $ROOT/spice/curb_analog.spice
+.include $ROOT/spice/curb_logic.spice
+
+xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood rst_n rst_logic_n curb_analog
+xlogic clkin1 rst_logic_n test pgood pull_en pump_en done sdo vin 0 curb_logic
+* Load of 50 uA at 1.9 VIN, as a resistor, because a current sink would pull VOUT below
+* ground while the pump is parked.
+rload vout 0 {1.9*vdd/50u}
+cpgood_load pgood 0 5f
+cdone_load done 0 50f
+csdo_load sdo 0 50f
+
+.include $ROOT/benches/curb_operating_point.inc
+
+* Start from a converged operating point with reset low, so the pump is parked and the
+* pull-up holds VPUMP at VIN. The pre-charge gates float, so they are set near VIN.
+.ic v(xdut.xpump.xcore.gn1)={vdd} v(xdut.xpump.xcore.gn2)={vdd}
+
+.tran 20p {t_end}
+.save v(vout) v(vin) v(pgood) v(rst_logic_n) v(pump_en) v(pull_en)
+
+.include $ROOT/benches/curb_clockloss.meas
+.include $ROOT/benches/curb_stress.meas
+.end
