@@ -33,11 +33,21 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 # Icarus image that d_cosim loads
-rtl: build/rtl/curb_test.vvp
+rtl: build/rtl/curb_test.vvp build/rtl/curb_test_running.vvp build/spice/curb_logic_running.spice
 
 build/rtl/curb_test.vvp: rtl/curb_test.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the same logic started from the running state, for the clock-loss bench
+build/rtl/curb_test_running.vvp: rtl/curb_test.sv benches/clockloss/running.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s curb_test_running -o $@ $^
+
+build/spice/curb_logic_running.spice: spice/curb_logic.spice
+	@mkdir -p build/spice
+	sed 's|/build/rtl/curb_test\.vvp|/build/rtl/curb_test_running.vvp|' $< > $@
+	@grep -q curb_test_running.vvp $@ || { echo "no image path to swap in $<"; rm -f $@; exit 1; }
 
 test: all check-schematics
 	tclsh tests/schematics/run.tcl

@@ -1,8 +1,8 @@
-* CURB clock-loss bench: both clocks stop for some cycles with RST_N high at 50 uA, then return
+* CURB clock-loss bench: both clocks stop with RST_N high at 50 uA, then return
 * CPU: measured below
 
-* The clocks run 150 cycles, so the pump has settled with PGOOD high when they stop at 3.0 us.
-.param missing=8 cycles_before=150
+* The clocks run 15 cycles from the pre-charged start, stop for some cycles, and run again.
+.param missing=8 cycles_before=15
 .param t_stop={2n+cycles_before*20n}
 .param t_return={t_stop+missing*20n}
 .param t_end={t_return+2.8u}
@@ -23,30 +23,33 @@ rclk2 clk2_src clkin2 100
 vref vref_src 0 0.6
 rref vref_src vref 10k
 
-* reset released at 40 ns and held high from then on
-vrst_n rst_n_src 0 pwl(0 0 40n 0 40.1n {vdd})
+* tester inputs through 1 kohm, reset high throughout
+vrst_n rst_n_src 0 {vdd}
 rrst_n rst_n_src rst_n 1k
 vtest test_src 0 0
 rtest test_src test 1k
 
 .include $ROOT/spice/curb_pump.spice
 .include $ROOT/spice/curb_analog.spice
-.include $ROOT/spice/curb_logic.spice
+.include $ROOT/build/spice/curb_logic_running.spice
 
 xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood rst_n rst_logic_n curb_analog
 xlogic clkin1 rst_logic_n test pgood pull_en pump_en done sdo vin 0 curb_logic
-* Load of 50 uA at 1.9 VIN, as a resistor, because a current sink would pull VOUT below
-* ground while the pump is parked.
-rload vout 0 {1.9*vdd/50u}
+iload vout 0 50u
 cpgood_load pgood 0 5f
 cdone_load done 0 50f
 csdo_load sdo 0 50f
 
 .include $ROOT/benches/curb_operating_point.inc
 
-* Start from a converged operating point with reset low, so the pump is parked and the
-* pull-up holds VPUMP at VIN. The pre-charge gates float, so they are set near VIN.
-.ic v(xdut.xpump.xcore.gn1)={vdd} v(xdut.xpump.xcore.gn2)={vdd}
+* Start from a converged operating point near the settled output, with the logic in the
+* running state that power-up leaves, both halves in pre-charge as before the first clock
+* edge, and each floating pre-charge gate at its boosted level.
+.ic v(vout)={1.9*vdd} v(xdut.vpump)={1.92*vdd}
+.ic v(xdut.xpump.xcore.gn1)={1.9*vdd} v(xdut.xpump.xcore.gn2)={1.9*vdd}
+* The logic's outputs are unknown to the operating point, so they are set as it starts.
+.ic v(pump_en)={vdd} v(xlogic.pump_a)={vdd} v(pull_en)=0 v(xlogic.pull_a)=0
+.ic v(done)=0 v(xlogic.done_a)=0 v(sdo)=0 v(xlogic.sdo_a)=0
 
 .tran 20p {t_end}
 .save v(vout) v(vin) v(pgood) v(rst_logic_n) v(pump_en) v(pull_en)
