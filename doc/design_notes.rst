@@ -114,6 +114,18 @@ Ripple in steps of 10 uV
 Two comparator delays
    The comparator falls 25 to 40% faster than it rises. The model has one delay and takes the rising one, which the test count sees. The bench prints both.
 
+Clock-loss detector
+-------------------
+
+Timers on resistors drew 7 uA
+   The first detector timed each clock level with a 350 kohm rhigh resistor into a 0.5 pF MIM. It drew 7 uA from VIN, because every running half cycle charged each of the four timers by about 50 mV and the next half cycle dumped that charge. Each timer now charges through a weak transistor (a 0.15/17 um PMOS for a clock stuck low, a 0.15/51 um NMOS for a clock stuck high) into a 54 fF MIM, and the four draw about 0.8 uA together (development runs of the detector alone at the three corners).
+
+Detection raced a four-cycle dropout
+   With 0.15/14 um and 0.15/42 um timer devices the detector fired 80 to 104 ns after the clocks stopped, while a dropout of four cycles leaves a clock low for about 90 ns. At fast, such a dropout could end just as the reset fired and hand the logic a runt reset. The longer devices put detection 101 to 130 ns after the stop at every corner and for each level at which a clock can stop, clear of four cycles and of eight (170 ns).
+
+Logic outputs unknown to the operating point
+   The clock-loss bench starts from a settled pump with the logic's flops set to the running state, but the operating point sees the co-simulated logic's outputs as unknown, so pump_en sat at 0.52 V. VDRV started from 70 mV, the soft start ran again with the pull-up holding VPUMP, and VOUT fell to 1.16 V before the clocks stopped. The bench now sets the logic's output nodes with .ic, as it does the floating pre-charge gates.
+
 Schematics
 ----------
 
