@@ -78,6 +78,26 @@ The project also measures two of the kit's rules with scripts of its own, which 
 
 The layout fault, `tests/faults/layout_slip.patch`, leaves out the via from the Msn gates to the P strap in the layout script. LVS catches it.
 
+## Floorplan
+
+The macro is planned before the circuit is frozen, so that no drawn cell has to be redrawn to fit. Each outline below comes from the cell's devices at the drawn pitch (44 um for each 2.5 pF MIM unit, as in the drawn flying capacitors), with a substrate or well ring of about 4 um where the cell needs one. The pump core is drawn, and the logic's outline is the routed block of `make gates`. The other outlines are estimates until each cell is drawn.
+
+| Cell | Contents | Outline | Area | Place |
+|---|---|---|---|---|
+| curb_flycap | C1 and C2, 16 units of 2.5 pF in 4 columns, one row of dummies on the far side | 184 x 228 um | 42,000 um2 | pump section, ports facing the core, centred on the core's axis |
+| curb_pump_core | drawn | 99.8 x 52.2 um | 5,200 um2 | pump section, between the flying capacitors and the soft start, on the axis |
+| curb_clkdrv (2) | inverter chain on VDRV, in a substrate ring | 30 x 25 um each | 1,500 um2 | either side of the core, mirrored |
+| curb_ctrlgen (2) | clock gate, NOR, NAND and 5 x 5 um MIM | 25 x 20 um each | 1,000 um2 | beside each driver, mirrored |
+| curb_softstart | five MIM capacitors (6,150 um2 of plate), header and rppd | 140 x 65 um | 9,100 um2 | pump section, on the axis |
+| curb_clkdet | four 6 x 6 um MIM timers and 26 small devices | 40 x 30 um | 1,200 um2 | beside the clock pins on the axis |
+| curb_filter | Cf as 16 units of 2.5 pF (4 x 4), Cres as two 2 pF units, Rf | 184 x 228 um | 42,000 um2 | Cres and Rf at the core's side, Cf in the output section |
+| curb_pullup | hv switch, shifter and well switches in their own n-well and p+ ring | 50 x 40 um | 2,000 um2 | output section, at the VPUMP end of Rf |
+| curb_divider | 19 rhigh units and the foot resistor in one row, a dummy at each end | 92 x 104 um | 9,600 um2 | output section, 50 um or more from any plate driver |
+| curb_cmp | 5T OTA and inverters in a substrate ring | 45 x 50 um | 2,300 um2 | beside the divider, at the logic's end |
+| curb_testctl | routed test logic, 151 cells | 124.5 x 124.5 um | 15,500 um2 | logic edge, at the comparator's end |
+
+The cells add up to 131,400 um2 as rectangles. With the rings, the straps of the star ground and the gaps between sections, about 12% more, the macro comes to about 147,000 um2, or about 390 by 377 um. With Cf at its first 60 pF (24 units, 184 x 312 um) the same sum is about 164,000 um2, past the 150,000 um2 at which the floorplan calls for a smaller Cf, so Cf is 40 pF.
+
 ## Crossings
 
 `make crossings` runs the shortest bench of each block once at the crossings of the ranges (`sweeps/curb_crossings.toml`), with the drawn core extracted, and a mismatch run of the load bench with 8 samples at slow. It takes about 13 minutes on 8 cores and is not part of CI. Its last run met every row. It was made before the leaf schematics were drawn and before the load bench took in the logic's share, so its load figures have no logic power. The drawn schematics netlist exactly as before (`tests/schematics`), so the circuit is the same.
