@@ -25,6 +25,10 @@ vq_gate xdut.xpullup.gate 0 1.7
 vq_shifter xdut.xpullup.hold 0 1.7
 vq_late_b xdut.xpullup.late_b 0 0.6
 vq_late xdut.xpullup.late 0 0.6
+vq_latch xdut.xpullup.latch 0 1.7
+vq_delay xdut.xpullup.delay 0 0.6
+vq_delay_m xdut.xpullup.delay_m 0 0.6
+vq_pull_late xdut.xpullup.pull_late 0 0.6
 
 * VDRV rail and the nodes it feeds, 0.6 V below the rail and 0.3 V above ground
 vq_vdrv xdut.xpump.vdrv 0 0.9

@@ -24,6 +24,10 @@ vq_gate xdut.xpullup.gate inj_gate 1.7
 vq_shifter xdut.xpullup.hold inj_shifter 1.7
 vq_late_b xdut.xpullup.late_b inj_late_b 0.6
 vq_late xdut.xpullup.late inj_late 0.6
+vq_latch xdut.xpullup.latch inj_latch 1.7
+vq_delay xdut.xpullup.delay inj_delay 0.6
+vq_delay_m xdut.xpullup.delay_m inj_delay_m 0.6
+vq_pull_late xdut.xpullup.pull_late inj_pull_late 0.6
 
 * VDRV rail and the nodes it feeds, 0.6 V below the rail and 0.3 V above ground
 vq_vdrv xdut.xpump.vdrv inj_vdrv 0.9
@@ -74,6 +78,10 @@ rtie_gate inj_gate 0 1k
 rtie_shifter inj_shifter 0 1k
 rtie_late_b inj_late_b 0 1k
 rtie_late inj_late 0 1k
+rtie_latch inj_latch 0 1k
+rtie_delay inj_delay 0 1k
+rtie_delay_m inj_delay_m 0 1k
+rtie_pull_late inj_pull_late 0 1k
 rtie_vdrv inj_vdrv 0 1k
 rtie_clkn1 inj_clkn1 0 1k
 rtie_clkn2 inj_clkn2 0 1k
