@@ -145,7 +145,11 @@ N 820 670 820 580 {}
 N 1000 580 1160 580 {}
 N 1160 580 1300 580 {}
 N 1160 730 1160 580 {}
-N 820 730 820 850 {}
+N 820 730 820 760 {}
+N 820 760 820 850 {}
+N 820 760 940 760 {}
+N 940 820 940 850 {}
+C {lab_pin.sym} 940 850 2 0 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 960 500 0 0 {name=l13 sig_type=std_logic lab=PLATE}
 C {lab_pin.sym} 780 880 0 0 {name=l14 sig_type=std_logic lab=PLATE}
 C {lab_pin.sym} 1120 760 0 0 {name=l15 sig_type=std_logic lab=PARK}
@@ -218,3 +222,8 @@ ground through Csp.} 1170 805 0 0 0.2 0.2 {}
 T {Clock gate on VIN} 0 -340 0 0 0.3 0.3 {}
 T {NOR for CLKN, plate input trips near 0.2 of the rail} 900 -420 0 0 0.3 0.3 {}
 T {NAND for CLKP, plate input trips near 0.8 of the rail} 740 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 940 790 0 0 {name=CNA model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+T {about 37 fF. While VDRV is still low
+the plate stays low when CLKA falls, and
+the gate overlap of MNDN1 kicked the
+floating NANDM 0.33 V below ground.} 960 870 0 0 0.2 0.2 {}

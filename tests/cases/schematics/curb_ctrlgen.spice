@@ -1,4 +1,4 @@
-* Netlist of curb_ctrlgen from its generated schematic, saved before the leaf cells were drawn
+* Netlist of curb_ctrlgen, reference for its drawn schematic
 .subckt curb_ctrlgen CLKIN EN PARK PLATE CLKA CLKN CLKP VIN VDRV VSS
 *.PININFO CLKIN:I EN:I PARK:I PLATE:I CLKA:O CLKN:O CLKP:O VIN:B VDRV:B VSS:B
 XMGP1 GATEB CLKIN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -18,4 +18,5 @@ XMNDN1 CLKP CLKA NANDM VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.16p ad=1.16p 
 XMNDN2 NANDM PLATE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMHN CLKN PARK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMHP CLKP PARK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XCNA NANDM VSS cap_cmim w=5e-6 l=5e-6 m=1
 .ends
