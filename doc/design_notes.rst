@@ -42,6 +42,12 @@ Plates lifted above VDRV on the VIN ramp
 NOR series node above VDRV as the pump starts
    The probes on the VDRV wells showed the NOR's series node NORM standing 0.405 V above VDRV at tt and 0.492 V at slow just after pump_en rose, against the 0.4 V row. While VDRV is still below a PMOS threshold both PMOS of the NOR are off when CLKA rises, and the full-swing CLKA edge lifts NORM through the gate overlap of the CLKA-gated device until the p+ junction clamps it. A 37 fF MIM from NORM to ground divides that kick down, and the test-mode bench of the sign-off run shows 0.32 V at slow and 0.28 V at tt.
 
+NAND series node below ground at enable
+   In the startup bench at slow, the series node NANDM of each clock generator went 0.33 V below ground about 2 ns after pump_en rose. VDRV is still near 0 V then, so the plate stays low when CLKA falls, both NAND NMOS are off, and the falling CLKA pulls the floating NANDM down through the gate overlap of MNDN1. A 37 fF MIM from NANDM to ground, like the one on NORM, divides the kick down, and the startup bench at slow now shows 0.24 V as its largest forward bias.
+
+P above VPUMP as the drivers wake up (open)
+   At fast, P1 stands 0.37 V above its VPUMP well about 380 ns into the soft start (fwd_p1 in the startup bench, 0.369 V in the sign-off simulation of the startup bench at fast). Below about 0.75 V of VDRV the plate drivers and gate clocks are too slow to move much charge, so VOUT and VPUMP stay near VIN while VDRV ramps. When the drivers wake up, each rising plate edge lifts P by the whole VDRV swing within 0.4 ns, before the NAND sees the plate and CLKP opens Mp, so P rises above VPUMP by the lag until its junction clamps it. The current is the catch-up of Cf through Rf, about 460 uA while VOUT rises at 7.7 V/us. Three changes to the soft start were tried in development runs of the startup bench at fast, and none reaches 0.3 V. A hold NOR with a three times stronger VDRV NMOS released the hold at 0.48 V instead of 0.64 V of VDRV but left the overshoot at 0.371 V, because the pump still cannot carry the load there, and raised the droop to 62 mV. An RG 1.5 times longer gave 0.346 V, and half the VDRV decoupling 0.356 V.
+
 Comparator and divider
 ----------------------
 
@@ -68,6 +74,15 @@ Shifter node above its well during the ramp
 
 Turn-on delay of only 3.7 ns at slow
    The pull-up must turn on after both halves have parked. The delay NMOS length went from 4 to 8 um, giving 7.0 to 8.4 ns.
+
+VPUMP dropped 0.56 V in 3 ns on a restart
+   At slow, the switch took VPUMP from 2.22 V to 1.64 V within 3 ns of its turn-on, because only Cres sits before Rf. Each Mp gate is held on Csp and follows VPUMP only through Msp, which is almost off once VPUMP nears VIN, so it stood 0.295 V above its well (restart bench, slow and tt). The switch gate now falls through RS (79 kohm rppd) into CS (0.25 pF) and the gate itself, which makes the gate a source follower that lets VPUMP fall from 2.2 V to 1.5 V over about 50 ns. The Mp gates now stay within 0.19 V of their wells at slow. A release PMOS from VPUMP to the switch gate, driven by the shifter, and an NMOS driven by PULL_HOLD bypass RS, so the release and the start-up hold still act at once.
+
+Gap between the pull release and the hold
+   PULL_EN falls one cycle before pump_en, and the switch opened at once, while PULL_HOLD closed it again only after the soft start had seen pump_en, about 25 ns later at fast. The load discharged Cf in between, which was about 12 mV of the 64 mV droop at slow. PULL_EN now passes a delay stage whose pull-up is a long PMOS in series with the input, so its release is delayed by about 45 ns at fast and longer at slow, and PULL_HOLD has taken over before the switch would open. The turn-on delay of 7 to 8 ns is unchanged. The droop in the startup bench fell to 51.6 mV at slow and 40.8 mV at fast.
+
+Delay node kicked below ground
+   With the long PMOS of the delay stage driven by PULL_EN itself, the falling PULL_EN pulled the delay node 0.53 V below ground through the gate overlap. The long PMOS now has its gate on VSS and sits in series with a short input device, and the node goes 0.26 V below ground at fast through the overlap of the long delay NMOS, as late_b did before (0.22 V).
 
 Layout of the pump core and flying capacitors
 ---------------------------------------------
