@@ -1,5 +1,5 @@
 * CURB restart bench: reset on a running pump at 50 uA, 1.5 us simulated
-* CPU: about 100 to 106 s a phase a corner, one ngspice thread, measured in a whole sign-off run
+* CPU: about 110 to 130 s a phase a corner, one ngspice thread, measured in single-bench runs
 * The extracted core raised it from 60 to 80 s on the schematic core.
 
 .param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0
