@@ -1,5 +1,5 @@
 * CURB function bench: power-up of the whole macro with its logic, 3.8 us simulated
-* CPU: about 340 s a corner, one ngspice thread, measured in a whole sign-off run
+* CPU: about 360 to 400 s a corner, one ngspice thread, measured in single-bench runs
 * The extracted core and the held pull-up raised it from about 250 s.
 
 * VIN ramps from 0 in 1 us with the load connected, and reset is released at 1 us.

@@ -1,5 +1,5 @@
 * CURB test-mode bench: power-up, then one TEST restart read through SDO, 5.4 us simulated
-* CPU: about 490 to 520 s a corner, one ngspice thread, measured in a whole sign-off run
+* CPU: about 500 to 540 s a corner, one ngspice thread, measured in single-bench runs
 * The extracted core and the held pull-up raised it from about 350 s.
 
 .param vin_start=0 vin_ramp=200n clk_start=2n skew_ns=0

@@ -46,7 +46,10 @@ NAND series node below ground at enable
    In the startup bench at slow, the series node NANDM of each clock generator went 0.33 V below ground about 2 ns after pump_en rose. VDRV is still near 0 V then, so the plate stays low when CLKA falls, both NAND NMOS are off, and the falling CLKA pulls the floating NANDM down through the gate overlap of MNDN1. A 37 fF MIM from NANDM to ground, like the one on NORM, divides the kick down, and the startup bench at slow now shows 0.24 V as its largest forward bias.
 
 P above VPUMP as the drivers wake up (open)
-   At fast, P1 stands 0.37 V above its VPUMP well about 380 ns into the soft start (fwd_p1 in the startup bench, 0.369 V in the sign-off simulation of the startup bench at fast). Below about 0.75 V of VDRV the plate drivers and gate clocks are too slow to move much charge, so VOUT and VPUMP stay near VIN while VDRV ramps. When the drivers wake up, each rising plate edge lifts P by the whole VDRV swing within 0.4 ns, before the NAND sees the plate and CLKP opens Mp, so P rises above VPUMP by the lag until its junction clamps it. The current is the catch-up of Cf through Rf, about 460 uA while VOUT rises at 7.7 V/us. Three changes to the soft start were tried in development runs of the startup bench at fast, and none reaches 0.3 V. A hold NOR with a three times stronger VDRV NMOS released the hold at 0.48 V instead of 0.64 V of VDRV but left the overshoot at 0.371 V, because the pump still cannot carry the load there, and raised the droop to 62 mV. An RG 1.5 times longer gave 0.346 V, and half the VDRV decoupling 0.356 V.
+   At fast, P1 stands 0.37 V above its VPUMP well about 380 ns into the soft start (fwd_p1 in the startup bench, 0.369 V in the sign-off simulation of the startup bench at fast). Below about 0.75 V of VDRV the plate drivers and gate clocks are too slow to move much charge, so VOUT and VPUMP stay near VIN while VDRV ramps. When the drivers wake up, each rising plate edge lifts P by the whole VDRV swing within 0.4 ns, before the NAND sees the plate and CLKP opens Mp, so P rises above VPUMP by the lag until its junction clamps it. The current is the catch-up of Cf through Rf, about 460 uA while VOUT rises at 7.7 V/us. Three changes to the soft start were tried in development runs of the startup bench at fast, and none reaches 0.3 V. A hold NOR with a three times stronger VDRV NMOS released the hold at 0.48 V instead of 0.64 V of VDRV but left the overshoot at 0.371 V, because the pump still cannot carry the load there, and raised the droop to 62 mV. An RG 1.5 times longer gave 0.346 V, and half the VDRV decoupling 0.356 V. The function and test-mode benches show the same overshoot at fast (0.362 and 0.368 V), and the startup bench 0.300 V at tt.
+
+Gate clocks above VDRV at a test restart (open)
+   In the test-mode bench at slow, CLKN, CLKP or NORM of each half stands 0.32 V above VDRV at 3.89 us, near the pump_en edge that ends the test pull (fwd_clk1 and fwd_clk2). The startup bench, which begins from a settled park, shows 0.23 V there. The cause has not been traced yet.
 
 Comparator and divider
 ----------------------
