@@ -26,6 +26,7 @@ set dir $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 set half [expr {$vdd / 2}]
+set clock_ok ""
 
 proc say {text} {
     puts $text
@@ -67,6 +68,13 @@ proc simulate {name template substitutions} {
         error "the operating point of $name converged only through the transient fallback, see $log"
     }
     say "model: $name took [expr {[clock seconds] - $start}] s"
+
+    # Keep the clock-loss detector's lowest output over the decks that hold it
+    global clock_ok
+    if {[regexp -line {^clock_ok_v\s*=\s*(\S+)} $output -> level]} {
+        fit::require clock_ok_v $level
+        set clock_ok [expr {$clock_ok eq "" ? $level : min($clock_ok, $level)}]
+    }
     return [fit::read_figures $output]
 }
 
@@ -166,6 +174,10 @@ proc run {} {
     lassign [settled_run check $check_load] vout_transistors
     report vout_transistors_v $vout_transistors %.5f
     report vout_error_mv [fit::error_mv $vout_model $vout_transistors] %.2f
+    if {$clock_ok eq ""} {
+        error "no deck printed the clock-loss detector's output"
+    }
+    report clock_ok_v $clock_ok %.3f
 }
 
 if {[catch run message]} {
