@@ -234,7 +234,7 @@ N 2760 -270 2760 -100 {}
 C {lab_wire.sym} 2240 -100 0 0 {name=l32 sig_type=std_logic lab=well}
 T {series current limit, sets
 the release delay with C1,
-35 to 60 ns, so that PULL_HOLD
+45 to 85 ns, so that PULL_HOLD
 takes over before the switch
 opens at pump_en} 230 -385 0 0 0.2 0.2 {}
 T {input} 230 -200 0 0 0.2 0.2 {}
@@ -259,7 +259,7 @@ T {releases
 the switch} 1370 105 0 0 0.2 0.2 {}
 T {RS 79 kohm and CS with the
 switch gate, about 28 ns,
-so VPUMP falls over 30 to 50 ns
+so VPUMP falls over 50 to 80 ns
 and each Mp gate on Csp follows} 1345 -445 0 0 0.2 0.2 {}
 T {CS 0.25 pF, sets the slope
 in place of the bias-
