@@ -96,7 +96,7 @@ proc settled_run {name load} {
 }
 
 proc run {} {
-    global dir here root corner vdd half fit_load check_load high
+    global dir here root corner vdd half fit_load check_load high clock_ok
 
     set parameters [dict create vin_fit $vdd]
 
