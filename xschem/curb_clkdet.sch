@@ -279,7 +279,7 @@ T {6x6 um MIM, about ten
 times the wiring here} 290 200 0 0 0.2 0.2 {}
 T {A running clock resets each timer every
 half cycle, so LOW stays under 0.08 V
-and HIGH above VIN - 0.25 V} 150 530 0 0 0.2 0.2 {}
+and HIGH above VIN - 0.4 V} 150 530 0 0 0.2 0.2 {}
 T {any clock stuck low} 1500 400 0 0 0.2 0.2 {}
 T {any clock stuck high} 2200 400 0 0 0.2 0.2 {}
 T {joins RST_N, so a lost
