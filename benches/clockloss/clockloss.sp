@@ -5,7 +5,7 @@
 .param missing=8 cycles_before=15
 .param t_stop={2n+cycles_before*20n}
 .param t_return={t_stop+missing*20n}
-.param t_end={t_return+2.8u}
+.param t_end={t_return+3.0u}
 .param stress_from={t_stop-20n} stress_to={t_end}
 
 * supply through 1 ohm
