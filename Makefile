@@ -32,12 +32,17 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $*.sch >/dev/null
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-# Icarus image that d_cosim loads
+# Icarus image that d_cosim loads, with the kit's model of the clock gate
+# The kit's models are read as libraries, and their specify blocks draw a page of warnings that
+# goes to a log.
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_LIBRARIES := -l $(CELL_VERILOG)/sg13g2_stdcell.v -l $(CELL_VERILOG)/sg13g2_udp.v
 rtl: build/rtl/curb_test.vvp
 
 build/rtl/curb_test.vvp: rtl/curb_test.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $(CELL_LIBRARIES) $< > build/rtl/iverilog.log 2>&1 || \
+	  { cat build/rtl/iverilog.log; rm -f $@; exit 1; }
 
 test: all check-schematics
 	tclsh tests/schematics/run.tcl

@@ -31,6 +31,8 @@ module curb_test (
   logic pgood_seen;
   logic stop;
   logic pass;
+  logic active;
+  logic sequencer_clk;
 
   // Synchronise reset release
   always_ff @(posedge clk or negedge rst_n)
@@ -59,10 +61,25 @@ module curb_test (
   assign stop = pgood_seen || count == 8'd255;
   assign pass = !stuck && count <= PASS_LIMIT;
 
+  // Gate the sequencer's clock outside a test
+  // Its flops hold still in RUN until an armed TEST request, so they take no edge there.
+  assign active = state != RUN || (test_seen && armed);
+
+  sg13g2_lgcp_1 sequencer_gate (.CLK(clk), .GATE(active), .GCLK(sequencer_clk));
+
+  // Arm a test once TEST has been seen low
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      armed <= 1'b0;
+    else if (!test_seen)
+      armed <= 1'b1;
+    else if (state == RUN)
+      armed <= 1'b0;
+
   // Sequence the pull, the restart and the test
   // The count holds the pull length first, then the cycles to PGOOD, then the
   // tail of the result while it shifts out behind sdo and stuck.
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge sequencer_clk or negedge reset_n)
     if (!reset_n) begin
       state <= PULL;
       pull_en <= 1'b1;
@@ -71,19 +88,14 @@ module curb_test (
       sdo <= 1'b0;
       count <= 8'd0;
       testing <= 1'b0;
-      armed <= 1'b0;
       skip <= 1'b0;
       stuck <= 1'b0;
     end else begin
-      if (!test_seen)
-        armed <= 1'b1;
-
       case (state)
         RUN:
           if (test_seen && armed) begin
             pump_en <= 1'b0;
             testing <= 1'b1;
-            armed <= 1'b0;
             state <= PARK;
           end
 
