@@ -52,9 +52,14 @@ set body [string map [list \$ROOT $root] $body]
 write_file [file join $dir analog.sp] \
     "* CURB load bench, analog part\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n$body"
 
-# Write the logic deck
+# Write the logic deck, with its flops set to RUN
+if {[catch {power::state_ic [read_file $gates] xlogic.xtest $power::run_state "{vdd}"} state]} {
+    puts stderr "load: $state"
+    exit 1
+}
 set deck [read_file [file join $here logic.sp]]
-set deck [string map [list @header@ $env(SIGNOFF_HEADER) @cells@ $cells @root@ $root] $deck]
+set deck [string map [list @header@ $env(SIGNOFF_HEADER) @cells@ $cells @root@ $root \
+    @state@ $state] $deck]
 write_file [file join $dir logic.sp] $deck
 
 # Run both decks at once, one thread each
@@ -91,6 +96,7 @@ if {$status} {
 if {[catch {
     power::require $found(analog) vout_avg load_ua pump_mw
     power::require $found(logic) logic_supply_w logic_clock_w
+    power::check_run_state $found(logic)
 } message]} {
     puts stderr "load: $message"
     exit 1
