@@ -20,9 +20,13 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
 
-# Keep every clock net within the Liberty fanout limit of 8
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Keep every clock net within the Liberty fanout limit of 8, built from buf_1 without delay cells
+# Outside a test only the synchronisers, the armed flag and the clock gate take the clock, so the
+# tree's own buffers are a large part of the logic's power. Balancing the free branch against the
+# gated one put three buffers ahead of those flops. Without it the flow fixes hold on the data
+# paths instead, whose buffers idle outside a test. The arguments replace the stock ones.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -buf_list sg13g2_buf_1 -no_insertion_delay
 
 # Put the tracks on the cells' grid and lighten the layer adjustment
 export MAKE_TRACKS = $(CURB_FLOW)/tracks.tcl
