@@ -101,6 +101,7 @@ if {[catch {
     puts stderr "load: $message"
     exit 1
 }
+puts "load: the logic held RUN with its sequencer's clock gated"
 
 # Print the analog figures, then the input power with the logic's share
 dict for {name value} $found(analog) {
