@@ -1,5 +1,5 @@
 * CURB load bench, share of the test logic
-* 120 ns simulated, about 150 s of one ngspice thread a corner with KLU
+* 120 ns simulated, about 120 to 140 s of one ngspice thread a corner with KLU
 .include @header@
 .include @cells@
 .include @root@/build/flow/curb_test_gates.spice
