@@ -15,24 +15,24 @@ as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 160 0 0 {name=MN1 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.1218p ad=0.1218p ps=1.42u pd=1.42u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.58p ad=0.58p ps=4.58u pd=4.58u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MN2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.87p ad=0.87p ps=6.58u pd=6.58u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MN2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.232p ad=0.232p ps=2.18u pd=2.18u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 0 0 0 {name=MP3 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.348p ad=0.348p ps=2.98u pd=2.98u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 0 0 0 {name=MP3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=1.015p ad=1.015p ps=7.58u pd=7.58u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 160 0 0 {name=MN3 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.32p ad=1.92p ps=17.16u pd=8.96u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 160 0 0 {name=MN3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.464p ad=0.464p ps=3.78u pd=3.78u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 0 {name=MP4 l=0.13u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.87p ad=0.87p ps=6.58u pd=6.58u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 0 {name=MP4 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=2.61p ad=2.16p ps=19.16u pd=9.96u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 160 0 0 {name=MN4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.3p ad=4.8p ps=32.12u pd=21.92u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 160 0 0 {name=MN4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.696p ad=0.696p ps=5.38u pd=5.38u}
+as=1.74p ad=1.74p ps=12.58u pd=12.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 160 0 0 {name=MHO l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
@@ -60,7 +60,7 @@ N 360 160 380 160 {}
 N 160 80 360 80 {}
 N 420 30 420 80 {}
 N 420 80 420 130 {}
-T {taper about 2} 430 205 0 0 0.2 0.2 {}
+T {taper about 3} 430 205 0 0 0.2 0.2 {}
 C {lab_wire.sym} 460 80 0 0 {name=l2 sig_type=std_logic lab=S2}
 N 680 0 680 -30 {}
 N 680 160 680 190 {}
@@ -73,7 +73,7 @@ N 620 160 640 160 {}
 N 420 80 620 80 {}
 N 680 30 680 80 {}
 N 680 80 680 130 {}
-T {taper about 2} 690 205 0 0 0.2 0.2 {}
+T {taper about 2.5} 690 205 0 0 0.2 0.2 {}
 C {lab_wire.sym} 720 80 0 0 {name=l3 sig_type=std_logic lab=S3}
 N 940 0 940 -30 {}
 N 940 160 940 190 {}
@@ -86,10 +86,10 @@ N 880 160 900 160 {}
 N 680 80 880 80 {}
 N 940 30 940 80 {}
 N 940 80 940 130 {}
-T {PMOS sized for the droop at
-slow, where it sets the pump's
-current at low VDRV. Edges
-250 to 350 ps at tt.} 950 195 0 0 0.2 0.2 {}
+T {PMOS sized for the droop after
+power-up at tt, where it sets the
+pump's current at low VDRV. Edges
+150 to 200 ps at tt.} 950 195 0 0 0.2 0.2 {}
 N 1240 160 1240 190 {}
 N 1240 190 1240 260 {}
 N 940 80 1240 80 {}
