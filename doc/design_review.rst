@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan against the specification added the last five rows. Each row gives the failing case, its severity, the fix or the reason for none, and the run that covers it. A covering run named here is a bench in ``signoff/curb.toml`` unless it is called a make target. The last table holds the findings met while the model, the logic's bench and flow, and the drawn schematics were built.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan against the specification added the last five rows. Each row gives the failing case, its severity, the fix or the reason for none, and the run that covers it. A covering run named here is a bench in ``signoff/curb.toml`` unless it is called a make target. Later tables hold the findings met while the model, the logic's bench and flow, and the drawn schematics were built, the review of the built macro and of the plan's changes for the hard macro, and the reviews of the circuit freeze.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +165,111 @@ These findings were met while the real-number model, the logic's bench and flow,
      - low
      - The drawn schematics keep the devices in the order of the generated ones, and the schematic test fails on a change of order.
      - ``make test`` (tests/schematics) and row pgood_trip.
+
+Review of the built macro and of the changed plan
+-------------------------------------------------
+
+The built macro was read again as a designer would, with waveforms, an ammeter copy of the pump and the model's fit, and the plan's changes for the hard macro were read against the specification. These rows hold the findings that the circuit freeze answers. The others (the star ground, the flying capacitors' dummies, the substrate rings, the model's points, the supply rejection, the lv measurement's known answers, the capacitive load, the LEF and the CI time of the whole macro) belong to the drawing of the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The 28 flip-flops of the test logic take CLKIN1 in every cycle, also when no test runs, about 44 uW of the logic's 54 uW.
+     - medium
+     - The kit's clock gate (sg13g2_lgcp_1) feeds every flop of the sequencer, which idles outside a test. The synchronisers and the armed flag stay on the free clock. The logic's power is now taken in RUN, the state that holds at 50 uA.
+     - Rows input_power and load_efficiency, and the logic bench with every check kept.
+   * - The plate drivers draw about 2.58 pC a cycle from VDRV against 1.04 pC delivered to the load, so the efficiency at 50 uA is 37%.
+     - medium
+     - A lighter chain, with a 20/6 um last stage in place of 75/30 um and a taper of about 3, the smallest that keeps the droop after power-up under 100 mV. Charge sharing between the plates would save at most 11 uW and risks ratio_skew, so it is not used.
+     - Row load_efficiency (at least 0.50 at tt), listed in signoff/pending while the droop after power-up needs the 20/6 um stage, and every locked row at every corner.
+   * - A reset pulls VPUMP from 2.20 V to 1.64 V in 3 ns at slow, faster than the Mp gates held on Csp follow, and a junction is forward-biased by 0.30 V. The start-up forward-biases the pump node into its VPUMP well by 0.37 V at fast.
+     - medium
+     - The pull-up's gate falls through 79 kohm and 0.25 pF, so VPUMP falls over 50 to 80 ns, and PULL_HOLD still turns it on at once through its own device. A delay on PULL_EN's release closes the 19 ns gap before the hold. A 37 fF MIM holds each clock generator's NAND series node at the enable. The start-up's forward bias at fast comes from the rising plate edge, which lifts the pump node a whole VDRV swing before Mp opens once the drivers wake near 0.75 V of VDRV. Three changes of the soft start did not bring it under 0.3 V (design notes), so those rows stay open.
+     - Row restart_fwd at 0.3 V, and rows startup_fwd_tight, function_fwd_tight and testmode_fwd_tight, listed in signoff/pending.
+   * - PGOOD has no hysteresis, so a VOUT that rides the trip with ripple toggles it at the clock rate.
+     - low
+     - A 4.6 kohm rhigh foot under the divider, which an NMOS driven by PGOOD's inverse shorts while PGOOD is low, lowers the falling trip by about 15 mV.
+     - Rows pgood_trip and pgood_hysteresis (mean less three sigma at least 10 mV, mean plus three sigma at most 25 mV), 40 samples at every corner.
+   * - The pass bit says only that PGOOD rose within 100 cycles, which a part whose start-up misses 2 us can still do.
+     - medium
+     - The pass limit is the highest characterised count (64 cycles at slow) plus 10%, 71 cycles. The datasheet says what the bit proves and what it does not.
+     - The logic bench's case with a start-up time constant six times the slow corner's, which reads pass 0, and the planted fault on the limit.
+   * - A clock lost for 2 us with RST_N high lets VOUT fall to about 0.5 V, and the clocks' return restarts the pump on a full VDRV with a volt of forward bias.
+     - high
+     - A missing-clock detector (curb_clkdet) times each level of each input clock and joins RST_N, so five to seven missed cycles reset the logic, which parks the pump and turns the pull-up on at once. The clocks' return releases the reset, and the logic runs its whole pull and soft start.
+     - The clockloss bench at 4, 8, 16 and 32 missed cycles and 2 us, at every corner, rows clockloss_fwd, clockloss_fwd_tight, clockloss_lv, clockloss_droop, clockloss_parked and clockloss_pgood.
+   * - The detector would park the pump at the start of every pre-charged bench, whose clocks sit low until the first edge.
+     - high
+     - The shared operating-point include starts the detector's timers at 'clock present', and every pre-charged bench prints the detector's lowest output.
+     - Rows load_clock_ok and skew_clock_ok, and clock_ok_v in the startup, restart and model runs.
+   * - A detector that releases a fixed delay after the clocks return would restart the soft start on a half-charged VDRV.
+     - high
+     - The detector resets the logic, so the clocks' return always runs the full pull and soft start.
+     - The clockloss bench's forward-bias rows at 8 and 16 missed cycles.
+   * - At the drawn pitch the macro passes 150,000 um2 unless Cf is resized, and Cf would be drawn before the area is known.
+     - medium
+     - The floorplan table in the README places every outline before the freeze. At 60 pF the macro comes to about 164,000 um2, so Cf is 40 pF (16 units).
+     - The floorplan table, and later the area row on the top cell.
+
+Reviews of the circuit freeze
+-----------------------------
+
+The hysteresis, the gentle restart and the clock-loss park each changed the architecture, so each was reviewed by a reviewer who had no part in it and was given only the specification and the change. The reviewers worked cases by hand and in their own runs of the benches and of small decks around the changed blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The hysteresis switch was noted as about 200 ohm at slow with under 1 mV of trip shift. It is 152 to 165 ohm at the corners and 194 ohm at ss, 105 C and 1.14 V, where it moves the rising trip 1.04 mV.
+     - low
+     - The note gives the measured range, highest when hot.
+     - Row pgood_trip.
+   * - With VIN and VREF ramping together, PGOOD pulses high while VIN is near 0.6 V, because the comparator starts up unbalanced. The first divider and comparator do the same.
+     - low
+     - None in the circuit. The logic is held in reset while VIN ramps, and the datasheet tells you to ignore PGOOD until VIN is up.
+     - The function bench's power-up, whose logic is in reset during the ramp.
+   * - PGOOD's return after a clock loss takes the logic's whole sequence, two synchroniser cycles, the 64-cycle pull and a cycle's gap, 1.34 us, before the soft start, so it misses 2 us at tt and slow.
+     - high
+     - Open. A shorter pull after a clock loss, or a faster soft start and comparator, must first be reviewed against VDRV's drain and the restart's stress.
+     - Row clockloss_pgood, listed in signoff/pending with its best figures.
+   * - The clock-loss forward bias reaches 0.321 V at slow, from the gate clocks above VDRV at the restart's enable, as in the test restart.
+     - medium
+     - Open at 0.3 V, with the sibling rows. The 0.4 V row holds meanwhile.
+     - Rows clockloss_fwd and clockloss_fwd_tight.
+   * - A dropout that ends within about 1 ns of the detection time gives a runt on RST_LOGIC_N (a 0.3 to 0.5 ns pulse, or a dip to VIN/2). Real flops could then leave the logic in RUN with the pump disabled and no pull.
+     - medium
+     - Open. A latch or pulse stretcher in the detector that holds a fired reset for several ns, and a sequencer that leaves RUN when pump_en is low, to be added before the detector is drawn.
+     - Listed in signoff/pending.
+   * - A clock that stops at mid-rail, as a tristated or stopped differential source can, keeps both timers of its clock reset and is never detected.
+     - low
+     - Open. A Schmitt input with a weak pull-down ahead of the timers, so that a floating clock reads as stuck low.
+     - Listed in signoff/pending.
+   * - No row read the detector's output, and the pre-charged benches start it at 'clock present', so a detector firing with the clocks running would pass.
+     - low
+     - Rows on the detector's lowest output in the load and skew runs, and on its parked level in the clock-loss runs.
+     - Rows load_clock_ok, skew_clock_ok and clockloss_parked.
+   * - The clock-loss bench stops both clocks low, so the stress of a single clock lost, or of a stop at the high level, is not measured with the pump.
+     - low
+     - Open. The detector alone fires for every stop level in 118 to 144 ns (the reviewer's runs). A stop parameter in the bench is to follow.
+     - Listed in signoff/pending.
+   * - A reset that arrives while PULL_HOLD holds the pull-up on opens the switch for 9 to 17 ns at tt and fast, because the release delay now also delays PULL_EN's block, and VPUMP dips about 50 mV.
+     - low
+     - Open. A PMOS gated by PULL_EN in series in the release stack blocks the release at once. The pump is parked and VPUMP is at VIN, so only the dip is seen.
+     - Listed in signoff/pending.
+   * - The pull-up's delay node is kicked 0.23 to 0.26 V below ground at each fall of PULL_EN, putting about 1.52 V on its lv devices for a moment, and no lv row sees the pull-up.
+     - low
+     - Open. The forward-bias probes see the node, which stays under 0.3 V. lv probes on the pull-up's delay stage are to be added to the stress measurement with their known answers.
+     - Listed in signoff/pending.
+   * - The notes gave the pull-up's release delay as 35 to 60 ns and VPUMP's fall as 30 to 50 ns. The reviewer measured 44 to 85 ns and 51 to 80 ns.
+     - low
+     - The notes give the measured ranges.
+     - Rows restart_fwd and startup_droop.
