@@ -89,7 +89,7 @@ N 940 80 940 130 {}
 T {PMOS sized for the droop after
 power-up at tt, where it sets the
 pump's current at low VDRV. Edges
-150 to 200 ps at tt.} 950 195 0 0 0.2 0.2 {}
+130 to 150 ps at tt.} 950 195 0 0 0.2 0.2 {}
 N 1240 160 1240 190 {}
 N 1240 190 1240 260 {}
 N 940 80 1240 80 {}
