@@ -42,6 +42,27 @@ Plates lifted above VDRV on the VIN ramp
 NOR series node above VDRV as the pump starts
    The probes on the VDRV wells showed the NOR's series node NORM standing 0.405 V above VDRV at tt and 0.492 V at slow just after pump_en rose, against the 0.4 V row. While VDRV is still below a PMOS threshold both PMOS of the NOR are off when CLKA rises, and the full-swing CLKA edge lifts NORM through the gate overlap of the CLKA-gated device until the p+ junction clamps it. A 37 fF MIM from NORM to ground divides that kick down, and the test-mode bench of the sign-off run shows 0.32 V at slow and 0.28 V at tt.
 
+Plate drivers and input power
+-----------------------------
+
+Plate drivers charged themselves
+   The first plate driver ended in a 75/30 um stage behind a taper of about 4 and drew 2.58 pC a cycle from VDRV, against 1.04 pC that reached the load, so the efficiency at 50 uA was 0.373 at tt in the sign-off run (design review, finding 19). Driving a 250 fF load alone, the chain spent 440 fC a cycle on its own gates and drains. The chain now tapers by 2.5 to 3 from a 1/0.42 um input stage to a 20/6 um last stage and spends about 150 fC. Its plate edges are 130 to 150 ps at tt, and VOUT/VIN at 50 uA fell from 1.949 to 1.945 at tt. The control generator still opens each switch only on a settled plate. CLKN falls 70 to 134 ps before the plate starts to rise and CLKP rises 34 to 67 ps before it starts to fall at the three corners, against 83 to 158 ps and 41 to 83 ps with the first driver, and the plate stands above 0.98 of VDRV when CLKP falls and below 0.02 of it when CLKN rises (development runs of the load bench with the extracted core).
+
+Droop past its limit with a 5 um driver
+   A last stage of 5/2 um drew 0.216 mW at tt, but the startup bench at slow showed 106.9 mV of droop against 100 mV. While VDRV is between 0.55 and 0.8 V after the hand-over, Mp is already on, so the rising plate pushes the charge of C1 straight into VPUMP and the plate PMOS current sets the pump's current. In those cycles the plate reached only 0.25 V of a 0.65 V rail. The NMOS only returns the plate and is not the limit, so the last stage carries about three times as much PMOS as NMOS.
+
+Droop after power-up with a 9 um driver
+   A 9/2.4 um last stage met the startup bench at every corner (78 mV at slow), but the test-mode bench at tt showed 103.8 mV after the power-up. After a power-up the pump nodes are not pre-charged when the gate clocks start, near 0.63 V of VDRV, so the first CLKP edge joins VPUMP to a pump node up to 0.6 V below it, and VPUMP falls about 140 mV into C1. The 75 um driver saw the same fall and recovered within 67.8 mV. The recovery at low VDRV is set by the plate PMOS, and in development runs of the test-mode bench to 2.4 us at tt the droop was 92.3 mV with a 14 um PMOS, 89.6 mV with 16 um and 80.4 mV with 20 um, which is the size now drawn. At slow the same runs showed 34 mV, and at fast 65.6 mV.
+
+Efficiency short of its row
+   Below about 8 um the drivers' own charge is small against the load that no sizing removes: the flying capacitor's bottom plate and its wire, the pump node's capacitance seen through C1, and the plate inputs of the control generator. That is about 0.29 pF a plate, or 42 uW at tt. The droop after power-up sets the last stage at 20 um, and the efficiency at 50 uA is 0.488 at tt against 0.50 (load bench with the extracted core). The three designs tried, each with the gated logic, were a 5/2 um stage (0.502 at tt, added up from development runs of the analog and logic decks, droop 106.9 mV at slow), a 9/2.4 um stage (0.503, droop 103.8 mV after power-up at tt) and the 20/6 um stage (0.488, every row met).
+
+Clock tree spent half of what the gate saved
+   With the stock clock tree the gated logic drew 24.9 uW in RUN at tt, against 44.3 uW for the ungated logic in the same state (development runs of the load bench's logic deck). The tree was built from buf_4 and balanced the free branch against the gated one with three more buffers, all of which switch in every cycle. The flow now builds the tree from buf_1 without latency balancing, and the logic draws 12.7 uW. Setup and hold slack stay at 6.30 and 0.069 ns.
+
+Logic's share measured while it counted its pull
+   The logic deck released reset at 1 ns and measured the next four cycles, in which the sequencer counts out its pull. The gated design leaves that state after 64 cycles, and simulating the pull on the routed netlist would take about 1.3 us, or half an hour of CPU. The load bench now starts every flop in RUN with .ic on its slave latch, written from the routed netlist, and fails unless pump_en, pull_en, DONE, SDO and the gated clock hold their RUN levels over the measured cycles.
+
 Comparator and divider
 ----------------------
 
