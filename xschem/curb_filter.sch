@@ -26,6 +26,14 @@ C {sg13g2_pr/cap_cmim.sym} 1600 350 0 0 {name=CF13 model=cap_cmim w=40.8e-6 l=40
 C {sg13g2_pr/cap_cmim.sym} 1800 350 0 0 {name=CF14 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2000 350 0 0 {name=CF15 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2200 350 0 0 {name=CF16 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 570 0 0 {name=CF17 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 570 0 0 {name=CF18 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 570 0 0 {name=CF19 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 570 0 0 {name=CF20 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 570 0 0 {name=CF21 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 570 0 0 {name=CF22 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 570 0 0 {name=CF23 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 570 0 0 {name=CF24 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
 N 0 0 200 0 {}
 N 200 0 400 0 {}
 N 400 0 600 0 {}
@@ -52,6 +60,14 @@ N 1600 380 1600 420 {}
 N 1800 380 1800 420 {}
 N 2000 380 2000 420 {}
 N 2200 380 2200 420 {}
+N 800 600 800 640 {}
+N 1000 600 1000 640 {}
+N 1200 600 1200 640 {}
+N 1400 600 1400 640 {}
+N 1600 600 1600 640 {}
+N 1800 600 1800 640 {}
+N 2000 600 2000 640 {}
+N 2200 600 2200 640 {}
 N 600 100 800 100 {}
 N 800 100 1000 100 {}
 N 1000 100 1200 100 {}
@@ -95,6 +111,32 @@ N 1600 420 1800 420 {}
 N 1800 420 2000 420 {}
 N 2000 420 2200 420 {}
 C {lab_pin.sym} 720 420 0 0 {name=l1 sig_type=std_logic lab=VSS}
+N 800 540 800 540 {}
+N 800 540 1000 540 {}
+N 1000 540 1200 540 {}
+N 1200 540 1400 540 {}
+N 1400 540 1600 540 {}
+N 1600 540 1800 540 {}
+N 1800 540 2000 540 {}
+N 2000 540 2200 540 {}
+N 2200 540 2300 540 {}
+N 800 570 800 540 {}
+N 1000 570 1000 540 {}
+N 1200 570 1200 540 {}
+N 1400 570 1400 540 {}
+N 1600 570 1600 540 {}
+N 1800 570 1800 540 {}
+N 2000 570 2000 540 {}
+N 2200 570 2200 540 {}
+N 720 640 800 640 {}
+N 800 640 1000 640 {}
+N 1000 640 1200 640 {}
+N 1200 640 1400 640 {}
+N 1400 640 1600 640 {}
+N 1600 640 1800 640 {}
+N 1800 640 2000 640 {}
+N 2000 640 2200 640 {}
+C {lab_pin.sym} 720 640 0 0 {name=l2 sig_type=std_logic lab=VSS}
 N 0 200 200 200 {}
 N 200 200 400 200 {}
 N 400 200 800 200 {}
@@ -106,6 +148,7 @@ N 1600 200 1800 200 {}
 N 1800 200 2000 200 {}
 N 2000 200 2200 200 {}
 N 2300 100 2300 320 {}
+N 2300 320 2300 540 {}
 N 2300 100 2460 100 {}
-T {2.5 pF units, 40 pF in all} 800 460 0 0 0.2 0.2 {}
+T {2.5 pF units, 60 pF in all} 800 680 0 0 0.2 0.2 {}
 T {Output RC filter} 0 -120 0 0 0.3 0.3 {}

@@ -20,4 +20,12 @@ XCF13 VOUT VSS cap_cmim w=40.8e-6 l=40.8e-6 m=1
 XCF14 VOUT VSS cap_cmim w=40.8e-6 l=40.8e-6 m=1
 XCF15 VOUT VSS cap_cmim w=40.8e-6 l=40.8e-6 m=1
 XCF16 VOUT VSS cap_cmim w=40.8e-6 l=40.8e-6 m=1
+XCF17 VOUT VSS cap_cmim w=40.8e-6 l=40.8e-6 m=1
+XCF18 VOUT VSS cap_cmim w=40.8e-6 l=40.8e-6 m=1
+XCF19 VOUT VSS cap_cmim w=40.8e-6 l=40.8e-6 m=1
+XCF20 VOUT VSS cap_cmim w=40.8e-6 l=40.8e-6 m=1
+XCF21 VOUT VSS cap_cmim w=40.8e-6 l=40.8e-6 m=1
+XCF22 VOUT VSS cap_cmim w=40.8e-6 l=40.8e-6 m=1
+XCF23 VOUT VSS cap_cmim w=40.8e-6 l=40.8e-6 m=1
+XCF24 VOUT VSS cap_cmim w=40.8e-6 l=40.8e-6 m=1
 .ends
