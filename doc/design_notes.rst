@@ -153,6 +153,12 @@ Ripple in steps of 10 uV
 Two comparator delays
    The comparator falls 25 to 40% faster than it rises. The model has one delay and takes the rising one, which the test count sees. The bench prints both.
 
+Output filter
+-------------
+
+Droop after power-up with Cf at 40 pF
+   The floorplan put the macro near 164,000 um2 with Cf at 60 pF, so Cf was cut to 40 pF (16 units). In the sign-off run that followed, the test-mode bench at tt showed VOUT 108.9 mV below VIN about 0.38 us after the pump enable that follows the power-up, against the 100 mV row. The first gate-clock edges after a power-up join VPUMP to pump nodes that are not yet pre-charged, and the charge that C1 takes is shared with Cres and Cf, so the dip grows as Cf shrinks (80.4 mV at 60 pF in a development run with the same plate driver). Cf is back at 60 pF, and the area has to be found elsewhere in the drawing.
+
 Clock-loss detector
 -------------------
 
