@@ -130,21 +130,21 @@ All figures are from the sign-off run described at the end of this datasheet. Th
      - Run and view
    * - VOUT
      - 50 uA
-     - 2.213
-     - 2.338
-     - 2.456
+     - 2.208
+     - 2.334
+     - 2.453
      - V
      - load, extracted core
    * - VOUT/VIN
      - 50 uA
-     - 1.941
-     - 1.949
-     - 1.950
+     - 1.937
+     - 1.945
+     - 1.947
      - 
      - load, extracted core
    * - VOUT/VIN, divider as the only load
      - CLKIN2 1 ns early or late
-     - 1.988
+     - 1.989
      - 1.991
      - 1.991
      - 
@@ -152,119 +152,119 @@ All figures are from the sign-off run described at the end of this datasheet. Th
    * - Open-circuit VOUT/VIN
      - fitted at 0 and 100 uA
      - 1.989
-     - 1.991
-     - 1.991
+     - 1.992
+     - 1.992
      - 
      - model, fitted to the extracted core
    * - Output resistance
      - fitted at 0 and 100 uA
-     - 991
-     - 1025
-     - 1140
+     - 1068
+     - 1118
+     - 1249
      - ohm
      - model, fitted to the extracted core
    * - Filtered ripple, peak to peak
      - 50 uA
-     - 0.56
-     - 0.56
-     - 0.81
+     - 0.70
+     - 0.70
+     - 1.04
      - mV
      - load, extracted core
    * - Ripple slope
      - fitted at 0 and 100 uA
-     - 10.1
-     - 10.1
-     - 14.3
+     - 12.6
+     - 12.6
+     - 18.3
      - uV/uA
      - model, fitted to the extracted core
    * - Start-up, pump enable to within 2% of the final VOUT
      - 50 uA
-     - 0.62
-     - 0.90
-     - 1.11
+     - 0.58
+     - 0.86
+     - 1.07
      - us
      - startup, extracted core
    * - Pump enable to PGOOD rising
      - 50 uA
-     - 0.66
+     - 0.65
      - 0.97
-     - 1.29
+     - 1.28
      - us
      - model bench, extracted core
    * - Largest fall of VOUT below VIN after the pull-up releases
      - 50 uA, start-up, power-up and test restart
      - 
-     - 68
-     - 68
+     - 109
+     - 109
      - mV
      - startup, function and testmode, extracted core
    * - PGOOD rising trip, mean and 3 sigma of mismatch
      - 40 samples a corner
-     - 1.884
-     - 1.900
-     - 1.915
+     - 1.883
+     - 1.899
+     - 1.914
      - V
      - pgood, schematic
-   * - PGOOD hysteresis
-     - 
-     - 
-     - 0
-     - 
+   * - PGOOD hysteresis, mean and 3 sigma of mismatch
+     - 40 samples a corner
+     - 14.2
+     - 15.0
+     - 16.0
      - mV
-     - model bench, schematic
+     - pgood, schematic
    * - Comparator delay, rising
      - VOUT ramp through the trip
-     - 220
-     - 296
-     - 391
+     - 208
+     - 281
+     - 380
      - ns
      - model bench, schematic
    * - Comparator delay, falling
      - VOUT ramp through the trip
-     - 155
-     - 191
-     - 227
+     - 152
+     - 186
+     - 223
      - ns
      - model bench, schematic
    * - Pull to VIN, time constant
      - restart, 50 uA
-     - 64
-     - 77
-     - 81
+     - 78
+     - 97
+     - 103
      - ns
      - model bench, extracted core
    * - Input power
      - 50 uA, test logic included
-     - 0.282
-     - 0.314
-     - 0.360
+     - 0.221
+     - 0.244
+     - 0.278
      - mW
      - load, extracted core and routed logic
    * - Test logic share of the input power
-     - 50 MHz, counting
-     - 47
-     - 54
-     - 65
+     - 50 MHz, no test running
+     - 11.2
+     - 12.7
+     - 17.8
      - uW
      - load, routed logic on the kit's cells
    * - Efficiency, VOUT times load current over input power
      - 50 uA
-     - 34.1
-     - 37.3
-     - 39.2
+     - 44.2
+     - 47.7
+     - 50.0
      - %
      - load, extracted core and routed logic
    * - Model VOUT against the transistors
      - 50 uA
+     - 0.00
+     - 0.01
      - 0.02
-     - 0.02
-     - 0.04
      - mV
      - model bench, extracted core
 
-The drop of VOUT with load is the output resistance of about 1 kohm, and its open-circuit value is about 1.99 VIN. In the real-number model (``rtl/curb_model.sv``) the settled output is VOUT = VOUT_OPEN * VIN / VIN_FIT - ROUT * ILOAD, and the ripple is RIPPLE_OPEN + RIPPLE_SLOPE * ILOAD. After the pump enable, VOUT stays at VIN for START_DELAY (0.38 to 0.74 us) and then settles with TAU_START (78 to 124 ns). The model's VOUT at 50 uA agrees with the transistors within 0.04 mV at every corner, against the specification's 15 mV.
+The drop of VOUT with load is the output resistance of about 1 kohm, and its open-circuit value is about 1.99 VIN. In the real-number model (``rtl/curb_model.sv``) the settled output is VOUT = VOUT_OPEN * VIN / VIN_FIT - ROUT * ILOAD, and the ripple is RIPPLE_OPEN + RIPPLE_SLOPE * ILOAD. After the pump enable, VOUT stays at VIN for START_DELAY (0.40 to 0.79 us) and then settles with TAU_START (57 to 95 ns). The model's VOUT at 50 uA agrees with the transistors within 0.02 mV at every corner, against the specification's 15 mV.
 
-No lv device sees more than 1.27 V in steady operation or 1.43 V in start-up, power-up, test restart and reset, against 1.32 V and 1.65 V. No junction is forward-biased by more than 0.370 V, and no junction to the substrate is reverse-biased by more than 2.59 V, against the 12 V breakdown of the SG13G2 Process Specification, section 2.
+No lv device sees more than 1.28 V in steady operation or 1.48 V in start-up, power-up, test restart, reset and clock loss, against 1.32 V and 1.65 V. No junction is forward-biased by more than 0.331 V, and no junction to the substrate is reverse-biased by more than 2.56 V, against the 12 V breakdown of the SG13G2 Process Specification, section 2.
 
 The corners are:
 
@@ -293,12 +293,12 @@ The corners are:
      - 105 C
      - low resistance, low capacitance
 
-The crossings of these ranges (slow and hot, fast and hot at 1.14 V, fast and cold at 1.26 V, and each transistor extreme against the opposite passives) were run outside the sign-off by ``make crossings``, and every row held there. That run predates the drawn schematics and the logic's share of the input power, which changed no circuit.
+The minimum and maximum cover these three corners only. The crossings of the ranges (slow and hot, fast and hot at 1.14 V, fast and cold at 1.26 V, and each transistor extreme against the opposite passives) were last run by ``make crossings`` on the circuit before its freeze, where every row held and two figures fell outside the three corners (VOUT/VIN 1.940 and a start-up of 1.13 us), and they have not been rerun on the frozen circuit.
 
 Typical curves
 --------------
 
-The curves are drawn by ``make curves`` (``doc/curves.tcl``), which runs the load bench at six loads from 0 to 100 uA at each corner, the startup bench at tt and the pgood bench with 40 mismatch samples at each corner, all with the extracted pump core and flying capacitors and the other blocks as schematics. The efficiency is VOUT times the load current over the input power, with the test logic's share included.
+The curves below were drawn by ``make curves`` (``doc/curves.tcl``) on the circuit before its freeze, with Cf at 60 pF, the first plate drivers and no PGOOD hysteresis, and have not been redrawn since. They show the shape of each curve, and the tables above give the figures of the circuit as it is. ``make curves`` runs the load bench at six loads from 0 to 100 uA at each corner, the startup bench at tt and the pgood bench with 40 mismatch samples at each corner, all with the extracted pump core and flying capacitors and the other blocks as schematics. The efficiency is VOUT times the load current over the input power, with the test logic's share included.
 
 .. figure:: curve_vout_load.png
 
@@ -319,9 +319,54 @@ The curves are drawn by ``make curves`` (``doc/curves.tcl``), which runs the loa
 Power-up, reset and clock loss
 ------------------------------
 
-Hold RST_N low while VIN ramps up, and release it once VIN and both clocks are running. After RST_N rises, the logic holds the pull-up on for 64 cycles of CLKIN1, releases it, and enables the pump one cycle later. The soft start then ramps the clock drivers' rail for 0.6 to 1.1 us while the pull-up keeps VOUT near VIN, and VOUT rises to its final value within 2 us of the enable. PGOOD rises when VOUT passes about 1.90 V. The power-up of the whole macro was simulated with VIN ramping from 0 V in 1 us, the load connected and RST_N released at 1 us.
+Hold RST_N low while VIN ramps up, and release it once VIN and both clocks are running. After RST_N rises, the logic holds the pull-up on for another 66 edges of CLKIN1 (two edges of its reset synchroniser and a 64-cycle pull), releases it, and enables the pump one cycle later. The soft start then ramps the clock drivers' rail for 0.6 to 1.1 us while the pull-up keeps VOUT near VIN, and VOUT rises to its final value within 2 us of the enable. PGOOD rises when VOUT passes about 1.90 V and falls again about 15 mV lower. The power-up of the whole macro was simulated with VIN ramping from 0 V in 1 us, the load connected and RST_N released at 1 us.
 
-RST_N low parks the pump at once, whatever the clocks are doing, and the pull-up brings VOUT down to VIN. Hold RST_N low from at least two clock cycles before the clocks stop until they run again. A pump that is left enabled without a clock lets VOUT droop below VIN under load, which forward-biases the wells of the transfer switches. With RST_N low and the clocks stopped for 3 us at 50 uA, VOUT stayed at 1.176 V or more with VIN at 1.20 V (run ``make clockloss``, tt, extracted core).
+While VIN ramps, PGOOD can pulse high near 0.6 V of VIN, because the comparator starts up unbalanced. Ignore PGOOD until VIN is up. The logic is held in reset then, so the test controller ignores it too.
+
+RST_N low parks the pump at once, whatever the clocks are doing, and the pull-up brings VOUT down to VIN over 50 to 80 ns.
+
+A clock-loss detector watches both input clocks. When either clock stays high or low for 118 to 144 ns (six to seven cycles, in runs of the detector alone at the three corners), it resets the logic as RST_N would: the pump parks and the pull-up turns on at once, without a clock. When the clocks return, the reset releases within half a cycle, and the logic runs its whole sequence from the pull, so the pump never restarts on a half-charged rail. A dropout of four cycles or less passes without a reset. You need not take RST_N low before the clocks stop. A clock that stops at mid-rail instead of high or low is not detected, so drive both clock inputs to a logic level when your clock source is off.
+
+The clock-loss bench of the sign-off run stops both clocks low at 50 uA with RST_N high for 4, 8, 16 and 32 cycles and for 2 us:
+
+.. list-table:: Clock loss at 50 uA, both clocks stopped low
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - slow
+     - tt
+     - fast
+   * - Detector output at 4 missed cycles
+     - 1.14 V (no reset)
+     - 1.20 V (no reset)
+     - 1.26 V (no reset)
+   * - Detector output at 8 missed cycles and more
+     - -0.033 V (reset)
+     - -0.025 V (reset)
+     - -0.019 V (reset)
+   * - Lowest VOUT, 8 missed cycles and more
+     - 1.085 V
+     - 1.155 V
+     - 1.219 V
+   * - Largest fall of VOUT below VIN
+     - 55.1 mV
+     - 45.1 mV
+     - 41.1 mV
+   * - Largest forward bias
+     - 0.321 V
+     - 0.241 V
+     - 0.328 V
+   * - Largest lv device voltage
+     - 1.36 V
+     - 1.44 V
+     - 1.43 V
+   * - PGOOD high again after the clocks return, 8 missed cycles and more
+     - 2.62 us
+     - 2.31 us
+     - 1.99 us
+
+PGOOD comes back 2.3 to 2.6 us after the clocks return at tt and slow, which is longer than the 2 us aimed at, because the logic runs its synchroniser and its whole 64-cycle pull before the soft start. This is an open item.
 
 PGOOD has no filter. Take it through a synchroniser before your own logic uses it.
 
@@ -334,7 +379,7 @@ The test mode measures the time from a restart of the pump to the PGOOD rise, in
 2. The logic releases the pull-up, enables the pump one cycle later and counts CLKIN1 cycles from that edge until the synchronised PGOOD is high. The two cycles of the synchroniser are taken off the count.
 3. At the edge that ends the count, DONE rises and SDO gives the first bit of the result.
 4. Read the ten bits of SDO on ten successive falling edges of CLKIN1, starting with the first falling edge at which DONE is high.
-5. Drop TEST. DONE and SDO return low within three cycles, and the pump keeps running.
+5. Drop TEST. DONE and SDO return low within three cycles, and the pump keeps running. Hold TEST low for at least two cycles before the next test.
 
 ::
 
@@ -357,7 +402,7 @@ The test mode measures the time from a restart of the pump to the PGOOD rise, in
      - Meaning
    * - 1
      - pass
-     - PGOOD was low at the end of the pull and rose within 100 cycles (2 us) of the pump enable
+     - PGOOD was low at the end of the pull and rose within 71 cycles (1.42 us) of the pump enable
    * - 2
      - stuck
      - PGOOD was still high at the end of the pull
@@ -365,37 +410,45 @@ The test mode measures the time from a restart of the pump to the PGOOD rise, in
      - count
      - Cycles from the pump enable to the PGOOD rise, most significant bit first. A count of 255 means that PGOOD never rose.
 
-A part passes when the pass bit is 1 and the stuck bit is 0. The pass bit holds the count to the specification's 2 us start-up, and the stuck bit catches a PGOOD that cannot fall. The count is for your records.
+A part passes when the pass bit is 1 and the stuck bit is 0. The pass limit of 71 cycles is the highest count characterised at any corner (64 cycles at slow) plus a guard band of 10%, rounded up. The guard band covers a cycle of count quantisation, the 2 cycles that the count may differ from the transistors' PGOOD time, the trip's mismatch and the spread of the crossings. If the characterised counts move, the limit must be set again by the same rule.
+
+The pass bit proves that the pull-up pulled VOUT below the falling trip, that the pump, the soft start and the comparator work, and that VOUT passed about 1.90 V within 1.42 us of the enable. It does not prove the 2 us start-up to within 2% of the final VOUT, the final VOUT, the ripple or the trip's accuracy, which are characterised over the corners and not screened. With the model's typical delays, a part whose start-up time constant is up to about 5 times the typical one still passes while taking up to about 2.4 us to settle. A part whose time constant is six times the slow corner's reads count 80 and fails (logic bench).
+
+A stuck part, whose PGOOD is still high at the end of the pull, reads pass 0, stuck 1 and count 0, with DONE on the first edge after the enable. A part whose PGOOD never rises reads pass 0, stuck 0 and count 255, with DONE 257 edges after the enable. The count is for your records.
 
 .. list-table:: Count expected at each corner, at 50 uA
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 20 20 20 20 20
 
    * - Corner
      - Count read from SDO
      - Restart to PGOOD on transistors
      - Model
+     - Pass limit
    * - slow
      - 64
-     - 63.9 cycles
-     - 64.4 cycles
+     - 63.8 cycles
+     - 64.2 cycles
+     - 71
    * - tt
      - 49
-     - 48.3 cycles
-     - 48.6 cycles
+     - 48.5 cycles
+     - 48.5 cycles
+     - 71
    * - fast
      - 33
-     - 32.6 cycles
      - 32.8 cycles
+     - 32.6 cycles
+     - 71
 
-The first two columns come from the testmode bench of the sign-off run, which runs the whole macro through power-up and one TEST sequence with the logic co-simulated. The model column is the model bench's PGOOD time after the pump enable (0.972, 1.287 and 0.656 us) in 20 ns cycles. A count outside these figures by more than a few cycles points at the clock, the load or the comparator. From TEST to the last SDO bit a test takes about 115 to 150 cycles at the corners above, and at most about 335 cycles (6.7 us) when PGOOD never rises.
+The first two columns come from the testmode bench of the sign-off run, which runs the whole macro through power-up and one TEST sequence with the logic co-simulated. The model column is the model bench's PGOOD time after the pump enable (1.284, 0.971 and 0.652 us at slow, tt and fast) in 20 ns cycles. A count outside these figures by more than a few cycles points at the clock, the load or the comparator. From TEST to the last SDO bit a test takes about 115 to 150 cycles at the corners above, and at most about 335 cycles (6.7 us) when PGOOD never rises.
 
 A TEST that is held high through reset starts no test until it falls and rises again.
 
 Integration
 -----------
 
-The pump core (curb_pump_core, 99.8 by 52.2 um) and the flying capacitors (curb_flycap, 269.5 by 269.5 um) are drawn, DRC clean and LVS matched. The other blocks are schematics with estimated wire loads, so the macro's outline and pin positions are not fixed yet.
+The pump core (curb_pump_core, 99.8 by 52.2 um) and the flying capacitors (curb_flycap, 269.5 by 269.5 um) are drawn, DRC clean and LVS matched. The other blocks are schematics with estimated wire loads. The floorplan puts the macro at about 406 by 406 um (165,000 um2), but its outline and pin positions are not fixed until the top cell is drawn.
 
 Connect the load to VOUT only. The benches load VOUT with a current sink (a resistor in the power-up runs) and nothing else, so a capacitive load on VOUT, such as the photodiode, was not simulated. PGOOD, DONE and SDO are driven by VIN-level gates and were simulated into 5 to 50 fF. VREF feeds a comparator gate and may come from a source of up to 10 kohm.
 
@@ -419,7 +472,11 @@ Every figure above comes from one sign-off run, ``signoff run signoff/curb.toml`
    * - startup
      - The release of the pull-up and the soft start at 50 uA
    * - pgood
-     - A DC sweep of the divider and comparator, with 40 mismatch samples at each corner
+     - DC sweeps of the divider and comparator, up and then down, with 40 mismatch samples at each corner
+   * - restart
+     - A reset on a running pump at 50 uA, in either half's transfer phase
+   * - clockloss
+     - Both clocks stopped for 4, 8, 16 and 32 cycles and for 2 us with RST_N high at 50 uA, from a settled pump with the logic co-simulated in its running state, and 3 us after the clocks return
    * - function
      - The whole macro from a VIN ramp, with the logic co-simulated
    * - testmode
@@ -429,4 +486,4 @@ Every figure above comes from one sign-off run, ``signoff run signoff/curb.toml`
    * - logic, flow
      - The logic's Icarus testbench around the model, and the stock OpenROAD flow with timing at the slow and fast Liberty corners
 
-In that run the routed test logic had 6.889 ns of setup slack and 0.069 ns of hold slack with a 5% derate, no routing violation, and no failure in its 142 checks around the model and 18 cases of its own. The curves come from ``make curves`` on the same circuit.
+In that run the routed test logic had 6.269 ns of setup slack and 0.081 ns of hold slack with a 5% derate, no routing violation, and no failure in its 168 checks around the model and 18 cases of its own. The curves come from ``make curves`` on the circuit before the freeze.

@@ -213,7 +213,7 @@ The built macro was read again as a designer would, with waveforms, an ammeter c
      - The clockloss bench's forward-bias rows at 8 and 16 missed cycles.
    * - At the drawn pitch the macro passes 150,000 um2 unless Cf is resized, and Cf would be drawn before the area is known.
      - medium
-     - The floorplan table in the README places every outline before the freeze, at about 164,000 um2 with Cf at 60 pF. Cf was cut to 40 pF, but the droop after power-up then reached 108.9 mV at tt against 100 mV, so Cf stays at 60 pF and the area is open until the drawing.
+     - The floorplan table in the README places every outline before the freeze, at about 165,000 um2 with Cf at 60 pF. Cf was cut to 40 pF, but the droop after power-up then reached 108.9 mV at tt against 100 mV, so Cf stays at 60 pF and the area is open until the drawing.
      - The floorplan table, the testmode_droop row, and later the area row on the top cell. Listed in signoff/pending.
 
 Reviews of the circuit freeze

@@ -1,6 +1,6 @@
 # CURB
 
-CURB is a low-ripple voltage doubler hard macro on IHP SG13G2. It turns the 1.14 to 1.26 V core supply (VIN) into a photodiode reverse bias near 2.3 V (VOUT), with at most 8 mV of filtered ripple at a 50 uA load. The pump core is a single-stage gate cross-coupled charge pump without blocking transistors, after "A robust high-efficiency cross-coupled charge pump circuit without blocking transistors" (Section III). Each half derives its gate clocks clkn and clkp from its own input clock and the lagging copy of its own bottom-plate clock, so no reversion current flows even when the two input clocks are skewed by 1 ns. A soft start ramps the rail of every pump clock driver and keeps the output at the supply until the pump can carry its load, an RC filter takes out the ripple, a divider and a 5-transistor OTA comparator give PGOOD, an hv PMOS pulls the output to the supply on restart, and a small test controller counts the clock cycles from a restart to PGOOD for the production tester.
+CURB is a low-ripple voltage doubler hard macro on IHP SG13G2. It turns the 1.14 to 1.26 V core supply (VIN) into a photodiode reverse bias near 2.3 V (VOUT), with at most 8 mV of filtered ripple at a 50 uA load. The pump core is a single-stage gate cross-coupled charge pump without blocking transistors, after "A robust high-efficiency cross-coupled charge pump circuit without blocking transistors" (Section III). Each half derives its gate clocks clkn and clkp from its own input clock and the lagging copy of its own bottom-plate clock, so no reversion current flows even when the two input clocks are skewed by 1 ns. A soft start ramps the rail of every pump clock driver and keeps the output at the supply until the pump can carry its load, an RC filter takes out the ripple, a divider and a 5-transistor OTA comparator give PGOOD, an hv PMOS pulls the output to the supply on restart, a missing-clock detector resets the logic when the input clocks stop, and a small test controller counts the clock cycles from a restart to PGOOD for the production tester.
 
 ```
            +----------+   clk1,clk2    +-----------+ VPUMP +--------+ VOUT
@@ -14,10 +14,13 @@ CLKIN2 --->| + clkdrv |  clkn1,2       | Mn Mp Msn |  |    | Rf Cf  |   |
                 |                      pull_en --------->|         |    |
            +----+------+                                 | + shift |    |
 TEST   --->|  test     |<-- pgood --+                    +---------+    |
-RST_N  --->|  logic    |            |   +-----+   +---------+           |
+           |  logic    |            |   +-----+   +---------+           |
            | (SV)      |            +---| cmp |<--| divider |<----------+
-DONE,SDO <-+-----------+   VREF ------->| 5T  |   | rhigh   |
-                                        +-----+   +---------+
+DONE,SDO <-+-----^-----+   VREF ------->| 5T  |-->| rhigh   |
+                 |                      +-----+   +---------+
+           +-----+-----+
+RST_N  --->|  clkdet   |<-- CLKIN1, CLKIN2
+           +-----------+
 ```
 
 ## Results
@@ -26,40 +29,88 @@ Every figure below comes from the run `signoff run signoff/curb.toml` of the com
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| Filtered ripple at 50 uA | at most 8 mV | 0.56 mV | 0.63 mV | 0.81 mV | extracted core | met |
-| Ripple, stretch | at most 3 mV | 0.56 mV | 0.63 mV | 0.81 mV | extracted core | met |
-| VOUT/VIN at 50 uA | at least 1.80 | 1.949 | 1.941 | 1.950 | extracted core | met |
-| VOUT/VIN at 50 uA, stretch | at least 1.88 | 1.949 | 1.941 | 1.950 | extracted core | met |
-| VOUT/VIN, divider only, clkin2 1 ns early and late | at least 1.95 | 1.991 | 1.990 | 1.988 | extracted core | met |
-| Start-up to within 2% at 50 uA, from pump_en | at most 2 us | 0.90 us | 1.11 us | 0.62 us | extracted core | met |
-| Input power at 50 uA, with the test logic | at most 0.6 mW | 0.314 mW | | | extracted core, routed logic | met |
-| PGOOD rising trip, mean and 3 sigma of 40 samples | 1.825 to 1.975 V | 1.885 to 1.914 V | 1.885 to 1.914 V | 1.884 to 1.915 V | schematic | met |
-| Whole macro from power-up, VOUT/VIN with PGOOD high | at least 1.80 | 1.947 | 1.938 | 1.949 | extracted core | met |
-| Test count against the restart-to-PGOOD time | at most 2 cycles | 0.69 | 0.10 | 0.40 | extracted core | met |
-| Drawn core alone, VPUMP/VIN at 50 uA (`signoff/curb_core.toml`) | at least 1.80 | 1.977 | 1.973 | 1.976 | extracted | met |
-| Model VOUT at 50 uA against the transistors | at most 15 mV | 0.02 mV | 0.04 mV | 0.02 mV | model against extracted core | met |
-| Model open-circuit VOUT/VIN (own row) | at least 1.95 | 1.991 | 1.991 | 1.989 | model | met |
-| Model output resistance (own row) | at most 3420 ohm | 1025 ohm | 1140 ohm | 991 ohm | model | met |
+| Filtered ripple at 50 uA | at most 8 mV | 0.70 mV | 0.79 mV | 1.04 mV | extracted core | met |
+| Ripple, stretch | at most 3 mV | 0.70 mV | 0.79 mV | 1.04 mV | extracted core | met |
+| VOUT/VIN at 50 uA | at least 1.80 | 1.945 | 1.937 | 1.947 | extracted core | met |
+| VOUT/VIN at 50 uA, stretch | at least 1.88 | 1.945 | 1.937 | 1.947 | extracted core | met |
+| VOUT/VIN, divider only, clkin2 1 ns early and late | at least 1.95 | 1.991 | 1.991 | 1.989 | extracted core | met |
+| Start-up to within 2% at 50 uA, from pump_en | at most 2 us | 0.86 us | 1.07 us | 0.58 us | extracted core | met |
+| PGOOD rising trip, mean and 3 sigma of 40 samples | 1.825 to 1.975 V | 1.883 to 1.914 V | 1.884 to 1.914 V | 1.883 to 1.914 V | schematic | met |
+| Whole macro from power-up, VOUT/VIN with PGOOD high | at least 1.80 | 1.943 | 1.934 | 1.946 | extracted core | met |
+| Test count against the restart-to-PGOOD time | at most 2 cycles | 0.51 | 0.19 | 0.19 | extracted core | met |
+| Model VOUT at 50 uA against the transistors | at most 15 mV | 0.01 mV | 0.02 mV | 0.00 mV | model against extracted core | met |
+| Model open-circuit VOUT/VIN (own row) | at least 1.95 | 1.992 | 1.991 | 1.989 | model | met |
+| Model output resistance (own row) | at most 3420 ohm | 1118 ohm | 1249 ohm | 1068 ohm | model | met |
+| Input power at 50 uA, with the test logic | at most 0.6 mW | 0.244 mW |  |  | extracted core, routed logic | met |
+| Efficiency at 50 uA, with the test logic (own row) | at least 0.50 | 0.477 |  |  | extracted core, routed logic | open |
 | Logic bench, failed checks and unknown outputs | 0 | 0 | | | Icarus, RTL and model | met |
-| Logic setup slack, slow and fast Liberty with 5% derate | at least 0 | 6.889 ns | | | routed logic | met |
-| Logic hold slack, slow and fast Liberty with 5% derate | at least 0 | 0.069 ns | | | routed logic | met |
+| Logic setup slack, slow and fast Liberty with 5% derate | at least 0 | 6.269 ns | | | routed logic | met |
+| Logic hold slack, slow and fast Liberty with 5% derate | at least 0 | 0.081 ns | | | routed logic | met |
 | Logic routing violations | 0 | 0 | | | routed logic | met |
 
-The project's own rows hold the device stress. The lv figure is the largest gate-source, gate-drain or drain-source voltage of the pump core's lv devices. The forward figure is the largest forward bias of any p+ to n-well or n+ to substrate junction of the macro (the pump core, the VDRV and VIN wells of the gate clocks and drivers, the soft start, PARK and the pull-up's switch, shifter and well). The reverse figure is the largest reverse bias of any n+ or n-well to the substrate, held to the 12 V junction breakdown (BVNPW and BVPNW) of the SG13G2 Process Specification, section 2, Process Control Parameters. The droop is the largest fall of VOUT below VIN while pump_en is high.
+The project's own rows hold the device stress. The lv figure is the largest gate-source, gate-drain or drain-source voltage of the pump core's lv devices. The forward figure is the largest forward bias of any p+ to n-well or n+ to substrate junction of the macro (the pump core, the VDRV and VIN wells of the gate clocks and drivers, the soft start, PARK, the pull-up's switch, shifter, well and delay stage, and the clock gates). The reverse figure is the largest reverse bias of any n+ or n-well to the substrate, held to the 12 V junction breakdown (BVNPW and BVPNW) of the SG13G2 Process Specification, section 2, Process Control Parameters. The droop is the largest fall of VOUT below VIN while pump_en is high.
 
-| Row | Limit | tt | slow | fast | Status |
+| Row | Limit | tt | slow | fast | View | Status |
+|---|---|---|---|---|---|---|
+| lv stress, settled at 50 uA | at most 1.32 V | 1.19 V | 1.13 V | 1.25 V | extracted core | met |
+| lv stress, settled with skew | at most 1.32 V | 1.22 V | 1.17 V | 1.28 V | extracted core | met |
+| lv stress in start-up | at most 1.65 V | 1.45 V | 1.37 V | 1.43 V | extracted core | met |
+| lv stress from power-up | at most 1.65 V | 1.35 V | 1.30 V | 1.41 V | extracted core | met |
+| lv stress through a test restart | at most 1.65 V | 1.48 V | 1.39 V | 1.46 V | extracted core | met |
+| lv stress in a reset of a running pump, both phases | at most 1.65 V | 1.20 V | 1.15 V | 1.25 V | extracted core | met |
+| Forward bias in start-up | at most 0.4 V | 0.234 V | 0.240 V | 0.330 V | extracted core | met |
+| Forward bias in start-up, held to 0.3 V | at most 0.3 V | 0.234 V | 0.240 V | 0.330 V | extracted core | open |
+| Forward bias from power-up | at most 0.4 V | 0.239 V | 0.241 V | 0.321 V | extracted core | met |
+| Forward bias from power-up, held to 0.3 V | at most 0.3 V | 0.239 V | 0.241 V | 0.321 V | extracted core | open |
+| Forward bias through a test restart | at most 0.4 V | 0.239 V | 0.322 V | 0.331 V | extracted core | met |
+| Forward bias through a test restart, held to 0.3 V | at most 0.3 V | 0.239 V | 0.322 V | 0.331 V | extracted core | open |
+| Forward bias in a reset of a running pump, both phases | at most 0.3 V | 0.168 V | 0.284 V | 0.188 V | extracted core | met |
+| Droop after the release, start-up | at most 100 mV | 45.0 mV | 55.1 mV | 40.9 mV | extracted core | met |
+| Droop from power-up | at most 100 mV | 23.7 mV | 27.0 mV | 21.8 mV | extracted core | met |
+| Droop through power-up and a test restart | at most 100 mV | 108.9 mV | 27.0 mV | 55.0 mV | extracted core | open |
+| Reverse bias at 50 uA | at most 12 V | 2.46 V | 2.36 V | 2.56 V | extracted core | met |
+| Reverse bias in start-up | at most 12 V | 2.46 V | 2.35 V | 2.56 V | extracted core | met |
+| Reverse bias from power-up | at most 12 V | 2.45 V | 2.35 V | 2.56 V | extracted core | met |
+
+The circuit freeze added these own rows: the PGOOD hysteresis, the efficiency above, and the clock loss with its detector. Each clock-loss row holds at every number of missing cycles.
+
+| Row | Limit | tt | slow | fast | View | Status |
+|---|---|---|---|---|---|---|
+| PGOOD hysteresis, mean and 3 sigma of 40 samples | 10 to 25 mV | 14.2 to 16.0 mV |  |  | schematic | met |
+| Clock loss, forward bias | at most 0.4 V | 0.241 V | 0.321 V | 0.328 V | extracted core | met |
+| Clock loss, forward bias held to 0.3 V | at most 0.3 V | 0.241 V | 0.321 V | 0.328 V | extracted core | open |
+| Clock loss, lv stress | at most 1.65 V | 1.44 V | 1.36 V | 1.43 V | extracted core | met |
+| Clock loss, fall of VOUT below VIN | at most 100 mV | 45.1 mV | 55.1 mV | 41.1 mV | extracted core | met |
+| Clock loss, PGOOD high again after the clocks return | at most 2 us | 2.31 us | 2.62 us | 1.99 us | extracted core | open |
+| Clock loss, detector output while the clocks are missing | -0.1 to 0.1 V | -0.025 V | -0.033 V | -0.019 V | extracted core | met |
+| Detector output with the clocks running, load run | at least 1.0 V | 1.198 V | 1.138 V | 1.257 V | extracted core | met |
+| Detector output with the clocks running, skew runs | at least 1.0 V | 1.198 V | 1.138 V | 1.257 V | extracted core | met |
+
+| Clocks missing | Forward bias, tt / slow / fast | PGOOD again, tt / slow / fast | Fall below VIN, tt / slow / fast |
+|---|---|---|---|
+| 4 cycles | 0.133 V / 0.151 V / 0.126 V | 0.00 us / 0.00 us / 0.00 us | 0.0 mV / 0.0 mV / 0.0 mV |
+| 8 cycles | 0.241 V / 0.321 V / 0.328 V | 2.31 us / 2.62 us / 1.99 us | 45.0 mV / 55.1 mV / 40.9 mV |
+| 16 cycles | 0.241 V / 0.318 V / 0.328 V | 2.31 us / 2.62 us / 1.99 us | 45.0 mV / 55.1 mV / 40.9 mV |
+| 32 cycles | 0.241 V / 0.312 V / 0.328 V | 2.31 us / 2.62 us / 1.99 us | 45.1 mV / 55.1 mV / 41.1 mV |
+| 2 us | 0.241 V / 0.298 V / 0.328 V | 2.31 us / 2.62 us / 1.99 us | 45.1 mV / 55.1 mV / 41.1 mV |
+
+At 4 missing cycles the detector does not fire and the pump runs on. From 8 cycles on it resets the logic, and the restart is the same for every dropout, so the figures barely move with its length. The count in test mode read 49, 64 and 33 cycles at tt, slow and fast, against 48.5, 63.8 and 32.8 cycles measured from the restart to the PGOOD rise, and 71 is the pass limit. The input power at slow and fast was 0.221 and 0.278 mW, of which the test logic drew 12.7, 11.2 and 17.8 uW at tt, slow and fast (in RUN, with its clock gated). The efficiency at 50 uA was 0.477, 0.500 and 0.442.
+
+The freeze moved every locked row, mostly through the lighter plate drivers. Before is the CI run of the tree before the freeze, and after is the run above.
+
+| Row | Limit | Before, tt / slow / fast | Smallest margin before | After, tt / slow / fast | Smallest margin after |
 |---|---|---|---|---|---|
-| lv stress, settled at 50 uA | at most 1.32 V | 1.19 V | 1.14 V | 1.24 V | met |
-| lv stress, settled with skew | at most 1.32 V | 1.22 V | 1.18 V | 1.27 V | met |
-| lv stress in start-up, power-up, test restart and reset | at most 1.65 V | 1.43 V | 1.30 V | 1.38 V | met |
-| Forward bias in start-up | at most 0.4 V | 0.301 V | 0.327 V | 0.370 V | met |
-| Forward bias in power-up, test restart and reset | at most 0.4 V | 0.296 V | 0.322 V | 0.370 V | met |
-| Droop after the release, start-up, power-up and test restart | at most 100 mV | 67.8 mV | 63.8 mV | 65.7 mV | met |
-| Reverse bias at 50 uA, in start-up and power-up | at most 12 V | 2.49 V | 2.38 V | 2.59 V | met |
+| Filtered ripple | at most 8 mV | 0.56 / 0.63 / 0.81 | 7.19 mV | 0.70 / 0.79 / 1.04 | 6.96 mV |
+| VOUT/VIN at 50 uA | at least 1.8 | 1.949 / 1.941 / 1.950 | 0.141 | 1.945 / 1.937 / 1.947 | 0.137 |
+| VOUT/VIN with skew | at least 1.95 | 1.991 / 1.990 / 1.988 | 0.038 | 1.991 / 1.991 / 1.989 | 0.039 |
+| Start-up | at most 2 us | 0.90 / 1.11 / 0.62 | 0.89 us | 0.86 / 1.07 / 0.58 | 0.93 us |
+| Input power (tt) | at most 0.6 mW | 0.314 | 0.286 mW | 0.244 | 0.356 mW |
+| PGOOD rising trip | 1.825 to 1.975 V | 1.884 to 1.915 V | 59 mV | 1.883 to 1.914 V | 58 mV |
+| VOUT/VIN from power-up | at least 1.8 | 1.947 / 1.938 / 1.949 | 0.138 | 1.943 / 1.934 / 1.946 | 0.134 |
+| Test count error | at most 2 cycles | 0.69 / 0.10 / 0.40 | 1.31 cycles | 0.51 / 0.19 / 0.19 | 1.49 cycles |
+| Model VOUT error | at most 15 mV | 0.02 / 0.04 / 0.02 | 14.96 mV | 0.01 / 0.02 / 0.00 | 14.98 mV |
 
-The count in test mode read 49, 64 and 33 cycles at tt, slow and fast, against 48.3, 63.9 and 32.6 cycles measured from the restart to the PGOOD rise. The input power at slow and fast was 0.282 and 0.360 mW, of which the test logic drew 54, 47 and 65 uW at tt, slow and fast. The efficiency at 50 uA (VOUT times the load current over the input power, printed without a limit) was 0.373, 0.392 and 0.341. The whole CI run, from a fresh clone with an empty HOME, took 1616 s on 8 cores. The last CI run, on the tree with these documents, gave exactly the same figures in 2040 s with nothing else running.
-
-Both runs, of `signoff/curb.toml` and of `signoff/curb_core.toml`, end `SIGNOFF PASS`, and `signoff/pending` is empty. Four planted faults are caught: a divider tap moved one unit (row pgood_trip), a pump-node wire load entered as 1.5 pF instead of 15 fF (row model_open_ratio), the pass limit compared with < instead of <= (row logic_bench), and a via left out of the Msn gates in the layout script (LVS of `signoff/curb_core.toml`).
+The whole CI run, from a fresh clone with an empty HOME, took 3658 s on 8 cores (about 61 minutes), longer than the 50 minutes aimed at: the 15 clock-loss runs of 7 to 11 minutes each start only after the other benches, and the pump fault reruns the whole model bench at the end. The run of `signoff/curb.toml` ends `SIGNOFF OPEN`, with every failure listed in `signoff/pending` (see Open items), and the run of `signoff/curb_core.toml` ends `SIGNOFF PASS`. Four planted faults are caught: a divider tap moved one unit (row pgood_trip), a pump-node wire load entered as 1.5 pF instead of 15 fF (row model_open_ratio), the pass limit compared with < instead of <= (row logic_bench), and a via left out of the Msn gates in the layout script (LVS of `signoff/curb_core.toml`).
 
 ## Layout
 
@@ -90,17 +141,17 @@ The macro is planned before the circuit is frozen, so that no drawn cell has to 
 | curb_ctrlgen (2) | clock gate, NOR, NAND and 5 x 5 um MIM | 25 x 20 um each | 1,000 um2 | beside each driver, mirrored |
 | curb_softstart | five MIM capacitors (6,150 um2 of plate), header and rppd | 140 x 65 um | 9,100 um2 | pump section, on the axis |
 | curb_clkdet | four 6 x 6 um MIM timers and 26 small devices | 40 x 30 um | 1,200 um2 | beside the clock pins on the axis |
-| curb_filter | Cf as 16 units of 2.5 pF (4 x 4), Cres as two 2 pF units, Rf | 184 x 228 um | 42,000 um2 | Cres and Rf at the core's side, Cf in the output section |
+| curb_filter | Cf as 24 units of 2.5 pF (4 x 6), Cres as two 2 pF units, Rf | 184 x 312 um | 57,400 um2 | Cres and Rf at the core's side, Cf in the output section |
 | curb_pullup | hv switch, shifter and well switches in their own n-well and p+ ring | 50 x 40 um | 2,000 um2 | output section, at the VPUMP end of Rf |
 | curb_divider | 19 rhigh units and the foot resistor in one row, a dummy at each end | 92 x 104 um | 9,600 um2 | output section, 50 um or more from any plate driver |
 | curb_cmp | 5T OTA and inverters in a substrate ring | 45 x 50 um | 2,300 um2 | beside the divider, at the logic's end |
-| curb_testctl | routed test logic, 151 cells | 124.5 x 124.5 um | 15,500 um2 | logic edge, at the comparator's end |
+| curb_testctl | routed test logic, 171 cells | 126.2 x 126.2 um | 15,900 um2 | logic edge, at the comparator's end |
 
-The cells add up to 131,400 um2 as rectangles. With the rings, the straps of the star ground and the gaps between sections, about 12% more, the macro comes to about 147,000 um2, or about 390 by 377 um. With Cf at its first 60 pF (24 units, 184 x 312 um) the same sum is about 164,000 um2, past the 150,000 um2 at which the floorplan calls for a smaller Cf, so Cf is 40 pF.
+The cells add up to 147,200 um2 as rectangles. With the rings, the straps of the star ground and the gaps between sections, about 12% more, the macro comes to about 165,000 um2, or about 406 by 406 um. That is past the 150,000 um2 at which the floorplan calls for a smaller Cf, but Cf stays at 60 pF: at 40 pF (16 units, 184 x 228 um, about 148,000 um2 for the macro) the first gate-clock edges after a power-up pulled VOUT 108.9 mV below VIN at tt, against the 100 mV droop row (design notes, output filter). The 15,000 um2 above 150,000 must come from the drawing, for example from tighter rings and gaps than the 12% assumed here, and the macro's area is an open item. Note that 165,000 um2 also passes the 160,000 um2 that the top cell will be held to.
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block once at the crossings of the ranges (`sweeps/curb_crossings.toml`), with the drawn core extracted, and a mismatch run of the load bench with 8 samples at slow. It takes about 13 minutes on 8 cores and is not part of CI. Its last run met every row. It was made before the leaf schematics were drawn and before the load bench took in the logic's share, so its load figures have no logic power. The drawn schematics netlist exactly as before (`tests/schematics`), so the circuit is the same.
+`make crossings` runs the shortest bench of each block once at the crossings of the ranges (`sweeps/curb_crossings.toml`), with the drawn core extracted, and a mismatch run of the load bench with 8 samples at slow. It takes about 13 minutes on 8 cores and is not part of CI. Its last run met every row. It was made before the circuit freeze, with the first plate drivers and pull-up, no PGOOD hysteresis and no clock-loss detector, and before the load bench took in the logic's share, and it has not been rerun since. The figures below therefore describe the circuit before the freeze, and the datasheet's minimum and maximum cover the three corners only.
 
 | Crossing | Process, VIN, temperature, resistors, capacitors | Ripple | VOUT/VIN | Start-up | Forward bias | Droop | Core alone |
 |---|---|---|---|---|---|---|---|
@@ -112,7 +163,7 @@ The cells add up to 131,400 um2 as rectangles. With the rings, the straps of the
 
 The forward bias is the larger of the start-up and restart figures. At every crossing the lv stress stayed at or below 1.25 V settled and 1.45 V in start-up and restart, the reverse bias at or below 2.61 V, and the PGOOD trip between 1.884 and 1.915 V at 3 sigma of 40 samples. In the 8 mismatch samples at slow the ripple lay between 0.625 and 0.635 mV and VOUT/VIN between 1.9410 and 1.9413.
 
-A clock loss under reset was run by `make clockloss` (clocks stopped for 3 us with RST_N low at 50 uA, tt, extracted core, on the circuit of the CI run above). VOUT stayed at 1.176 V or more with VIN at 1.20 V, the largest forward bias over every probed junction was 0.302 V, the largest lv stress 1.43 V and the largest reverse bias 2.46 V. The run is not part of CI.
+A clock loss under reset was run by `make clockloss` (clocks stopped for 3 us with RST_N low at 50 uA, tt, extracted core, on the circuit before the freeze, not rerun since). VOUT stayed at 1.176 V or more with VIN at 1.20 V, the largest forward bias over every probed junction was 0.302 V, the largest lv stress 1.43 V and the largest reverse bias 2.46 V. The run is not part of CI.
 
 ## Set-up and use
 
@@ -139,7 +190,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SI
 | `flow/` | The stock OpenROAD flow of the test logic: settings, constraints, timing and the routed netlist's conversion to SPICE |
 | `layout/` | The layout script of the pump core and flying capacitors, and the script of its picture |
 | `rules/` | The project's own LU.b and wide-metal spacing scripts |
-| `benches/` | ngspice decks that `signoff` runs, with their shared stimulus, stress and droop measurements, and the command benches `load`, `model` and `logic` |
+| `benches/` | ngspice decks that `signoff` runs, with their shared stimulus, reset, stress, droop and clock-loss measurements, the pgood bench's trip reader, the clock-loss bench with its running-state logic, and the command benches `load`, `model` and `logic` |
 | `sweeps/` | Runs too long for CI: the clock loss and the crossings |
 | `tests/` | Tests of the schematics, the logic, the flow's report readers, the model fit and the measurements, planted faults and test inputs |
 | `signoff/` | The sign-off configurations, the copy of the locked limits and the list of open items |
@@ -147,53 +198,59 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SI
 
 ## Schematics
 
-Each leaf cell is an xschem schematic with its symbol. The seven cells that are not regular arrays (ctrlgen, clkdrv, softstart, pump core, filter, comparator and pull-up) are drawn with their wires, signal flow from left to right and supplies at the top and bottom, and each device carries the reason for its size. Edit them in xschem. The divider and the flycap are regular arrays, which `make schematics` types out from their descriptions in `xschem/gen/`, and `make test` fails when a committed array schematic differs from its description. `make netlist` turns the schematics into SPICE with xschem.
+Each leaf cell is an xschem schematic with its symbol. The eight cells that are not regular arrays (ctrlgen, clkdrv, softstart, pump core, filter, comparator, pull-up and clock-loss detector) are drawn with their wires, signal flow from left to right and supplies at the top and bottom, and each device carries the reason for its size. Edit them in xschem. The divider and the flycap are regular arrays, which `make schematics` types out from their descriptions in `xschem/gen/`, and `make test` fails when a committed array schematic differs from its description. `make netlist` turns the schematics into SPICE with xschem.
 
-`tests/schematics/run.tcl` netlists every cell and compares it with the netlist of the generated schematic that it replaced (`tests/cases/schematics/`): the same ports in the same order, and the same devices, models, nodes and parameters, also in the same order, because mismatch samples draw their devices in netlist order. It also checks each symbol's pin order. Every MOS carries its junction areas and perimeters, and matched devices are separate instances so that each draws its own mismatch. The estimated wire loads of the nets that are still unrouted, between the blocks and to the pins, are plain capacitors labelled as estimates. The drawn cells carry no estimates, because their extraction gives their wiring and the MIM bottom plates.
+`tests/schematics/run.tcl` netlists every cell and compares it with its reference netlist in `tests/cases/schematics/`, which is the generated schematic that the drawn one replaced, updated with each later change of the circuit, or for the detector its netlist as first drawn: the same ports in the same order, and the same devices, models, nodes and parameters, also in the same order, because mismatch samples draw their devices in netlist order. It also checks each symbol's pin order. Every MOS carries its junction areas and perimeters, and matched devices are separate instances so that each draws its own mismatch. The estimated wire loads of the nets that are still unrouted, between the blocks and to the pins, are plain capacitors labelled as estimates. The drawn cells carry no estimates, because their extraction gives their wiring and the MIM bottom plates.
 
 ## Operation
 
-After RST_N rises, the test logic holds the pull-up on for 64 cycles of CLKIN1, releases it, and raises pump_en one cycle later. While pump_en is low, the soft start holds PARK high, which grounds VDRV, each Mp gate, the gate clocks and both plates. When pump_en rises, VDRV, the rail of every pump clock driver, ramps from 0 to VIN in 0.6 to 1.1 us, so every swing in the pump grows with VPUMP and no lv device sees more than its rating. At the same edge the soft start raises PULL_HOLD, which turns the pull-up on again within about 10 ns and keeps VPUMP at VIN until VDRV passes about 0.55 V. The pump can then carry the load, so VOUT stays within 68 mV of VIN before it rises. A low pump_en parks both halves at once in pre-charge, whatever the clocks are doing, and clears PULL_HOLD at once.
+After RST_N rises, the test logic holds the pull-up on for another 66 edges of CLKIN1 (two for the reset synchroniser and a 64-cycle pull), releases it, and raises pump_en one cycle later. While pump_en is low, the soft start holds PARK high, which grounds VDRV, each Mp gate, the gate clocks and both plates. When pump_en rises, VDRV, the rail of every pump clock driver, ramps from 0 to VIN in 0.6 to 1.1 us, so every swing in the pump grows with VPUMP and no lv device sees more than its rating. At the same edge the soft start raises PULL_HOLD, which keeps the pull-up on through the hand-over and holds VPUMP at VIN until VDRV passes about 0.55 V. PULL_EN's release is delayed by 45 to 85 ns, so the switch never opens between the two. The pump can then carry the load, so VOUT stays within about 55 mV of VIN before it rises. A low pump_en parks both halves at once in pre-charge, whatever the clocks are doing, and clears PULL_HOLD at once.
 
-RST_N must be held low from at least two cycles before the input clocks stop until they run again. A pump left enabled without a clock lets VOUT droop below VIN under load and forward-biases the transfer wells.
+When PULL_EN calls the pull-up, its gate falls through 79 kohm and 0.25 pF, so VPUMP falls to VIN over 50 to 80 ns and each Mp gate held on Csp follows it. PULL_HOLD turns the switch on at once through its own device, because the pump has only just started when it rises.
 
-When the tester raises TEST, the logic drops pump_en, raises pull_en one cycle later, pulls for 64 cycles, and restarts the pump. It counts CLKIN1 cycles from the pump_en edge to the synchronised PGOOD rise, less the two cycles of the synchroniser.
+PGOOD rises when VOUT passes about 1.90 V and falls about 15 mV lower. The hysteresis comes from a 4.6 kohm foot under the divider, which an NMOS on PGOOD's inverse shorts while PGOOD is low, so it follows the rhigh ratio over the corners.
+
+The missing-clock detector times each level of each input clock with a weak transistor into a 54 fF MIM, which every running half cycle resets. When either clock stays at either level for 118 to 144 ns (six to seven cycles, in runs of the detector alone at the three corners), the detector pulls the logic's reset low together with RST_N. The logic then parks the pump and turns the pull-up on at once, without a clock. When the clocks return, the reset releases within a half cycle and the logic runs its whole pull and soft start, so the pump never restarts on a half-charged VDRV. A dropout of four cycles passes without a reset.
+
+When the tester raises TEST, the logic drops pump_en, raises pull_en one cycle later, pulls for 64 cycles, and restarts the pump. It counts CLKIN1 cycles from the pump_en edge to the synchronised PGOOD rise, less the two cycles of the synchroniser. Outside a test the sequencer's flops take no clock edge, because the kit's clock gate holds their clock until an armed TEST request.
 
 | Output | Meaning |
 |---|---|
 | DONE | High from the edge that ends the count until three cycles after TEST falls |
 | SDO | Ten bits, one a CLKIN1 cycle, changing on rising edges from the edge that raises DONE: pass, stuck, then the 8-bit count MSB first. Sample each bit on the falling edge of CLKIN1, starting with the first falling edge at which DONE is high |
-| pass | PGOOD was low at the end of the pull and rose within 100 cycles of pump_en |
+| pass | PGOOD was low at the end of the pull and rose within 71 cycles of pump_en, the highest characterised count (64 at slow) plus 10% |
 | stuck | PGOOD was still high at the end of the pull |
 
-A count of 255 means that PGOOD never rose, and the pass bit is then low. A TEST held high through reset starts no test until it falls and rises again.
+A count of 255 means that PGOOD never rose, and the pass bit is then low. A part whose PGOOD is stuck high reads pass 0, stuck 1 and count 0. Hold TEST low for at least two cycles between tests. A TEST held high through reset starts no test until it falls and rises again.
 
 ## Notes on the figures
 
-The benches simulate the extracted pump core and flying capacitors inside the schematic of the rest of the macro, with estimated wire loads on the nets between blocks. The input power includes the test logic, simulated from its routed netlist on the kit's cell models at the same corner. The load, skew, startup and restart benches start from a converged operating point, with 1 Tohm from every node to ground and the floating pre-charge gates set to their parked or settled values. The function and testmode benches start from every node at 0 V and ramp VIN, as a real power-up does. The load, skew and restart benches drive pump_en and pull_en through 1 kohm from the bench, and the function and testmode benches run the logic through ngspice's d_cosim with kit buffers on its outputs.
+The benches simulate the extracted pump core and flying capacitors inside the schematic of the rest of the macro, with estimated wire loads on the nets between blocks. The input power includes the test logic, simulated from its routed netlist on the kit's cell models at the same corner. The load, skew, startup and restart benches start from a converged operating point, with 1 Tohm from every node to ground and the floating pre-charge gates set to their parked or settled values. The function and testmode benches start from every node at 0 V and ramp VIN, as a real power-up does. The load, skew and restart benches drive pump_en and pull_en through 1 kohm from the bench, and the function and testmode benches run the logic through ngspice's d_cosim with kit buffers on its outputs. The benches without the logic hold RST_N high and start the clock-loss detector's timers at 'clock present', and print the detector's lowest output. The clock-loss bench starts from the load bench's settled operating point with the logic's flops set to the running state that power-up leaves (`benches/clockloss/running.sv`, a wrapper that only sets the flops), runs 15 cycles, stops both clocks low for 4, 8, 16 or 32 cycles or 2 us, and runs 3 us after their return.
 
 ## Real-number model
 
 `rtl/curb_model.sv` is a real-number model of the macro for logic and system simulation. Its settled output is VOUT = VOUT_OPEN * VIN / VIN_FIT - ROUT * ILOAD and its ripple RIPPLE_OPEN + RIPPLE_SLOPE * ILOAD. After pump_en, VOUT stays at VIN for START_DELAY, while the soft start and the held pull-up keep it there, and then settles with TAU_START. PGOOD follows VOUT through TRIP and TRIP_FALL after CMP_DELAY, and pull_en takes VOUT to VIN with TAU_PULL. Its defaults are the tt fit.
 
-The model bench (`benches/model/model.tcl`, a command bench of `signoff/curb.toml`) fits every parameter at each corner from block runs of the same sign-off run, all with the extracted core: the analog part settled at 0 and 100 uA, a start-up, a pull and a DC sweep of the divider and comparator. It then runs the model in Icarus at 50 uA, simulates the transistors at 50 uA, and prints the absolute difference of the two VOUTs. The fit (`benches/model/fit.tcl`) has its own tests, `make test-model`. The bench takes about 5 minutes of one thread a corner.
+The model bench (`benches/model/model.tcl`, a command bench of `signoff/curb.toml`) fits every parameter at each corner from block runs of the same sign-off run, all with the extracted core: the analog part settled at 0 and 100 uA, a start-up, a pull and DC sweeps of the divider and comparator up and down, which give both PGOOD trips. It then runs the model in Icarus at 50 uA, simulates the transistors at 50 uA, and prints the absolute difference of the two VOUTs. The fit (`benches/model/fit.tcl`) has its own tests, `make test-model`. The bench takes about 5 minutes of one thread a corner.
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
-| VOUT_OPEN | 2.3894 V | 2.2698 V | 2.5058 V |
-| ROUT | 1025 ohm | 1140 ohm | 991 ohm |
-| RIPPLE_OPEN, RIPPLE_SLOPE | 0.085 mV, 10.1 uV/uA | 0.076 mV, 11.8 uV/uA | 0.117 mV, 14.3 uV/uA |
-| START_DELAY, TAU_START | 0.573 us, 108 ns | 0.743 us, 124 ns | 0.376 us, 78 ns |
-| TRIP, TRIP_FALL | 1.8998 V | 1.8996 V | 1.8998 V |
-| CMP_DELAY (rising), falling delay printed only | 296 ns, 191 ns | 391 ns, 227 ns | 220 ns, 155 ns |
-| TAU_PULL | 77 ns | 81 ns | 64 ns |
-| PGOOD after pump_en, model and transistors | 0.972 us, 0.972 us | 1.287 us, 1.287 us | 0.656 us, 0.656 us |
+| VOUT_OPEN | 2.3897 V | 2.2701 V | 2.5064 V |
+| ROUT | 1118 ohm | 1249 ohm | 1068 ohm |
+| RIPPLE_OPEN, RIPPLE_SLOPE | 0.126 mV, 12.6 uV/uA | 0.120 mV, 14.6 uV/uA | 0.167 mV, 18.3 uV/uA |
+| START_DELAY, TAU_START | 0.614 us, 79 ns | 0.786 us, 95 ns | 0.401 us, 57 ns |
+| TRIP, TRIP_FALL | 1.8993 V, 1.8843 V | 1.8991 V, 1.8841 V | 1.8988 V, 1.8838 V |
+| CMP_DELAY (rising), falling delay printed only | 281 ns, 186 ns | 380 ns, 223 ns | 208 ns, 152 ns |
+| TAU_PULL | 97 ns | 103 ns | 78 ns |
+| PGOOD after pump_en, model and transistors (a fit residual) | 0.971 us, 0.971 us | 1.284 us, 1.284 us | 0.652 us, 0.653 us |
 
 ## Test logic
 
-The logic bench (`benches/logic/run.tcl`, no corner) runs a self-checking Icarus testbench around `rtl/curb_test.sv` and the model: the power-up sequence, a TEST restart with its count and pass bit checked against the model's own start-up time, PGOOD stuck high, PGOOD that never rises, TEST dropped in each state, and a reset test that counts every unknown output. It also runs the 18 cases of `tests/logic`, which `make test` runs too. The last run had no failure in 142 checks and 18 cases.
+The logic bench (`benches/logic/run.tcl`, no corner) runs a self-checking Icarus testbench around `rtl/curb_test.sv` and the model: the power-up sequence, a TEST restart with its count and pass bit checked against the model's own start-up time, PGOOD stuck high, PGOOD that never rises, TEST dropped in each state, and a reset test that counts every unknown output. It also runs the 18 cases of `tests/logic`, which `make test` runs too. The last run had no failure in 168 checks and 18 cases. A case with a start-up time constant six times the slow corner's reads count 80 and pass 0, and a case at exactly the pass limit of 71 cycles reads pass 1.
 
-`flow/run.tcl` runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) on the logic, with CORNERS = slow fast, the IHP settings for fanout, clock tree, tracks and fill, and the constraints in `flow/curb_test.sdc`. It then times the routed design with OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner a session, with a 5% derate. The flow bench runs it in its own folder and prints the worst setup and hold slack and the routing violations. The report readers have their own tests (`tests/flow`). `make gates` runs the same flow into build/flow and turns its routed netlist (151 cells, 1,554 transistors) into SPICE on the kit's cell models, which the load bench simulates in a deck of its own, beside the analog deck and at the same corner, while the logic counts out its pull after reset. That state toggles more flops than the idle state of a running pump, so the share is an upper bound.
+`flow/run.tcl` runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) on the logic, with CORNERS = slow fast, the IHP settings for fanout, tracks and fill, a clock tree of buf_1 cells without latency balancing, and the constraints in `flow/curb_test.sdc`. It then times the routed design with OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner a session, with a 5% derate. The flow bench runs it in its own folder and prints the worst setup and hold slack and the routing violations. The report readers have their own tests (`tests/flow`).
+
+The sequencer's 18 flops take their clock through the kit's clock gate (sg13g2_lgcp_1), which opens only outside RUN or on an armed TEST request, and the synchronisers and the armed flag stay on the free clock. `make gates` runs the flow into build/flow and turns its routed netlist (171 cells) into SPICE on the kit's cell models. The load bench simulates it in a deck of its own, beside the analog deck and at the same corner, in RUN, the state that holds at the 50 uA operating point: every flop's latch is set by .ic from the routed netlist, and the bench fails unless pump_en, pull_en, DONE, SDO and the gated clock keep their RUN levels. Measured in RUN at tt, the logic drew 44.3 uW ungated, 24.9 uW gated with the stock clock tree and 12.7 uW with the buf_1 tree (development runs of the load bench's logic deck).
 
 ## Datasheet
 
@@ -201,4 +258,14 @@ The logic bench (`benches/logic/run.tcl`, no corner) runs a self-checking Icarus
 
 ## Open items
 
-`signoff/pending` is empty: every row of the specification is built and met, and every fault is in place.
+`signoff/pending` lists what is not met yet, and `bash .ci/run` prints it. The run of `signoff/curb.toml` ends `SIGNOFF OPEN` while the list holds one of its rows, and the run of `signoff/curb_core.toml` ends `SIGNOFF PASS`.
+
+| Item | Best figure | What stands in the way |
+|---|---|---|
+| load_efficiency, at least 0.50 at tt | 0.477 at tt | The 20/6 um plate driver that the droop after power-up needs leaves about 0.29 pF of fixed load a plate. A 9/2.4 um driver gave 0.503 but 103.8 mV of droop after power-up, and a 5/2 um driver about 0.50 but 106.9 mV at slow |
+| startup_fwd_tight, function_fwd_tight, testmode_fwd_tight, clockloss_fwd_tight, at most 0.3 V | startup 0.330 V at fast, function 0.321 V at fast, testmode 0.331 V at fast, clockloss 0.328 V at fast | At fast, the plate drivers wake near 0.75 V of VDRV and a whole VDRV swing lifts each pump node above VPUMP before Mp opens. At slow, the gate clocks stand above VDRV just after the enable of a restart that follows a pull. Three changes of the soft start left the first at 0.346 V or more. The 0.4 V rows hold meanwhile |
+| clockloss_pgood, at most 2 us | 2.31 us at tt, 2.62 us at slow, 1.99 us at fast | After the clocks return the logic runs its synchroniser, its 64-cycle pull and a gap, 1.34 us, before the soft start |
+| The macro's area (floorplan:area) | about 165,000 um2 estimated | Cf stays at 60 pF, because 40 pF failed the droop after power-up, so the area must come from the drawing |
+| Five review findings (review: rows) | | A runt reset when a dropout ends at the detection time, a clock stopped at mid-rail, the bench's single stop level, a reset during the start-up hold, and no lv probe on the pull-up's delay stage. Each has its proposed fix in the design review |
+
+The rest of the macro, outside the pump core and flying capacitors, is not drawn yet.
