@@ -239,7 +239,7 @@ The hysteresis, the gentle restart and the clock-loss park each changed the arch
      - The function bench's power-up, whose logic is in reset during the ramp.
    * - PGOOD's return after a clock loss takes the logic's whole sequence, two synchroniser cycles, the 64-cycle pull and a cycle's gap, 1.34 us, before the soft start, so it misses 2 us at tt and slow.
      - high
-     - Open. A shorter pull after a clock loss, or a faster soft start and comparator, must first be reviewed against VDRV's drain and the restart's stress.
+     - Open. A 32-cycle pull with twice the comparator's tail current brought PGOOD back in 1.97 us at slow in a development run, but raised the forward bias to 0.341 V and moves the test count, so it must first be reviewed against VDRV's drain and the restart's stress.
      - Row clockloss_pgood, listed in signoff/pending with its best figures.
    * - The clock-loss forward bias reaches 0.321 V at slow, from the gate clocks above VDRV at the restart's enable, as in the test restart.
      - medium
