@@ -1,9 +1,9 @@
-* CURB test-mode bench: power-up, then one TEST restart read through SDO, 5.4 us simulated
+* CURB test-mode bench: power-up, then one TEST restart read through SDO, 5.7 us simulated
 * CPU: about 500 to 540 s a corner, one ngspice thread, measured in single-bench runs
 * The extracted core and the held pull-up raised it from about 350 s.
 
 .param vin_start=0 vin_ramp=200n clk_start=2n skew_ns=0
-.param stress_from=0 stress_to=5.4u
+.param stress_from=0 stress_to=5.7u
 .include $ROOT/benches/curb_stimulus.inc
 .include $ROOT/spice/curb_pump.spice
 .include $ROOT/spice/curb_analog.spice
@@ -31,7 +31,7 @@ csdo_load sdo 0 50f
 .control
 * Start every node at 0 V, as at a real power-up. The operating point of the
 * whole macro with its logic fails at slow and leaves the bridges alternating.
-tran 20p 5.4u uic
+tran 20p 5.7u uic
 
 * restart edge and PGOOD rise on the transistors
 meas tran t_restart when v(pump_en)=0.6 rise=2

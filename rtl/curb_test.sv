@@ -15,9 +15,9 @@ module curb_test (
   // After reset the pull lasts two edges longer, those of the reset synchroniser.
   localparam int PULL_CYCLES = 64;
 
-  // Pass limit: the highest count characterised at a corner (64 at slow, 50 uA, 50 MHz)
+  // Pass limit: the highest count characterised at a corner (66 at slow, 50 uA, 50 MHz)
   // plus a guard band of 10%, rounded up. Recompute it when the characterised counts move.
-  localparam int PASS_LIMIT = 71;
+  localparam int PASS_LIMIT = 73;
 
   typedef enum logic [2:0] {RUN, PARK, PULL, GAP, COUNT, SHIFT} state_t;
 

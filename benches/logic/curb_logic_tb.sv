@@ -5,7 +5,7 @@ module curb_logic_tb;
 
   localparam realtime PERIOD = 20ns;
   localparam int PULL_CYCLES = 64;
-  localparam int PASS_LIMIT = 71;
+  localparam int PASS_LIMIT = 73;
   localparam real VIN = 1.20;
   localparam real ILOAD = 50e-6;
 

@@ -5,7 +5,7 @@ module curb_test_tb;
 
   localparam realtime PERIOD = 20ns;
   localparam int PULL_CYCLES = 64;
-  localparam int PASS_LIMIT = 71;
+  localparam int PASS_LIMIT = 73;
 
   typedef enum {RISES, NEVER, STUCK} pgood_mode_t;
   typedef enum {PULL_EN, PUMP_EN, DONE} output_t;
