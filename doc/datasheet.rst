@@ -165,37 +165,37 @@ All figures are from the sign-off run described at the end of this datasheet. Th
      - model, fitted to the extracted core
    * - Filtered ripple, peak to peak
      - 50 uA
+     - 0.47
+     - 0.47
      - 0.70
-     - 0.70
-     - 1.04
      - mV
      - load, extracted core
    * - Ripple slope
      - fitted at 0 and 100 uA
-     - 12.6
-     - 12.6
-     - 18.3
+     - 8.5
+     - 8.5
+     - 12.3
      - uV/uA
      - model, fitted to the extracted core
    * - Start-up, pump enable to within 2% of the final VOUT
      - 50 uA
-     - 0.58
-     - 0.86
-     - 1.07
+     - 0.64
+     - 0.92
+     - 1.14
      - us
      - startup, extracted core
    * - Pump enable to PGOOD rising
      - 50 uA
-     - 0.65
-     - 0.97
-     - 1.28
+     - 0.68
+     - 1.00
+     - 1.33
      - us
      - model bench, extracted core
    * - Largest fall of VOUT below VIN after the pull-up releases
      - 50 uA, start-up, power-up and test restart
      - 
-     - 109
-     - 109
+     - 85
+     - 85
      - mV
      - startup, function and testmode, extracted core
    * - PGOOD rising trip, mean and 3 sigma of mismatch
@@ -207,30 +207,30 @@ All figures are from the sign-off run described at the end of this datasheet. Th
      - pgood, schematic
    * - PGOOD hysteresis, mean and 3 sigma of mismatch
      - 40 samples a corner
-     - 14.2
+     - 13.8
      - 15.0
-     - 16.0
+     - 16.3
      - mV
      - pgood, schematic
    * - Comparator delay, rising
      - VOUT ramp through the trip
-     - 208
-     - 281
-     - 380
+     - 218
+     - 290
+     - 386
      - ns
      - model bench, schematic
    * - Comparator delay, falling
      - VOUT ramp through the trip
-     - 152
-     - 186
-     - 223
+     - 156
+     - 192
+     - 230
      - ns
      - model bench, schematic
    * - Pull to VIN, time constant
      - restart, 50 uA
-     - 78
-     - 97
-     - 103
+     - 92
+     - 114
+     - 120
      - ns
      - model bench, extracted core
    * - Input power
@@ -262,9 +262,9 @@ All figures are from the sign-off run described at the end of this datasheet. Th
      - mV
      - model bench, extracted core
 
-The drop of VOUT with load is the output resistance of about 1 kohm, and its open-circuit value is about 1.99 VIN. In the real-number model (``rtl/curb_model.sv``) the settled output is VOUT = VOUT_OPEN * VIN / VIN_FIT - ROUT * ILOAD, and the ripple is RIPPLE_OPEN + RIPPLE_SLOPE * ILOAD. After the pump enable, VOUT stays at VIN for START_DELAY (0.40 to 0.79 us) and then settles with TAU_START (57 to 95 ns). The model's VOUT at 50 uA agrees with the transistors within 0.02 mV at every corner, against the specification's 15 mV.
+The drop of VOUT with load is the output resistance of about 1 kohm, and its open-circuit value is about 1.99 VIN. In the real-number model (``rtl/curb_model.sv``) the settled output is VOUT = VOUT_OPEN * VIN / VIN_FIT - ROUT * ILOAD, and the ripple is RIPPLE_OPEN + RIPPLE_SLOPE * ILOAD. After the pump enable, VOUT stays at VIN for START_DELAY (0.40 to 0.81 us) and then settles with TAU_START (76 to 106 ns). The model's VOUT at 50 uA agrees with the transistors within 0.02 mV at every corner, against the specification's 15 mV.
 
-No lv device sees more than 1.28 V in steady operation or 1.48 V in start-up, power-up, test restart, reset and clock loss, against 1.32 V and 1.65 V. No junction is forward-biased by more than 0.331 V, and no junction to the substrate is reverse-biased by more than 2.56 V, against the 12 V breakdown of the SG13G2 Process Specification, section 2.
+No lv device sees more than 1.28 V in steady operation or 1.43 V in start-up, power-up, test restart, reset and clock loss, against 1.32 V and 1.65 V. No junction is forward-biased by more than 0.347 V, and no junction to the substrate is reverse-biased by more than 2.56 V, against the 12 V breakdown of the SG13G2 Process Specification, section 2.
 
 The corners are:
 
@@ -346,27 +346,27 @@ The clock-loss bench of the sign-off run stops both clocks low at 50 uA with RST
      - -0.025 V (reset)
      - -0.019 V (reset)
    * - Lowest VOUT, 8 missed cycles and more
-     - 1.085 V
+     - 1.087 V
      - 1.155 V
      - 1.219 V
    * - Largest fall of VOUT below VIN
-     - 55.1 mV
+     - 53.2 mV
      - 45.1 mV
      - 41.1 mV
    * - Largest forward bias
      - 0.321 V
-     - 0.241 V
-     - 0.328 V
+     - 0.254 V
+     - 0.343 V
    * - Largest lv device voltage
-     - 1.36 V
-     - 1.44 V
-     - 1.43 V
+     - 1.34 V
+     - 1.41 V
+     - 1.40 V
    * - PGOOD high again after the clocks return, 8 missed cycles and more
-     - 2.62 us
-     - 2.31 us
-     - 1.99 us
+     - 2.67 us
+     - 2.34 us
+     - 2.01 us
 
-PGOOD comes back 2.3 to 2.6 us after the clocks return at tt and slow, which is longer than the 2 us aimed at, because the logic runs its synchroniser and its whole 64-cycle pull before the soft start. This is an open item.
+PGOOD comes back 2.34, 2.67 and 2.01 us after the clocks return at tt, slow and fast, which is longer than the 2 us aimed at, because the logic runs its synchroniser and its whole 64-cycle pull before the soft start. This is an open item.
 
 PGOOD has no filter. Take it through a synchroniser before your own logic uses it.
 
@@ -402,7 +402,7 @@ The test mode measures the time from a restart of the pump to the PGOOD rise, in
      - Meaning
    * - 1
      - pass
-     - PGOOD was low at the end of the pull and rose within 71 cycles (1.42 us) of the pump enable
+     - PGOOD was low at the end of the pull and rose within 73 cycles (1.46 us) of the pump enable
    * - 2
      - stuck
      - PGOOD was still high at the end of the pull
@@ -410,9 +410,9 @@ The test mode measures the time from a restart of the pump to the PGOOD rise, in
      - count
      - Cycles from the pump enable to the PGOOD rise, most significant bit first. A count of 255 means that PGOOD never rose.
 
-A part passes when the pass bit is 1 and the stuck bit is 0. The pass limit of 71 cycles is the highest count characterised at any corner (64 cycles at slow) plus a guard band of 10%, rounded up. The guard band covers a cycle of count quantisation, the 2 cycles that the count may differ from the transistors' PGOOD time, the trip's mismatch and the spread of the crossings. If the characterised counts move, the limit must be set again by the same rule.
+A part passes when the pass bit is 1 and the stuck bit is 0. The pass limit of 73 cycles is the highest count characterised at any corner (66 cycles at slow) plus a guard band of 10%, rounded up. The guard band covers a cycle of count quantisation, the 2 cycles that the count may differ from the transistors' PGOOD time, the trip's mismatch and the spread of the crossings. If the characterised counts move, the limit must be set again by the same rule.
 
-The pass bit proves that the pull-up pulled VOUT below the falling trip, that the pump, the soft start and the comparator work, and that VOUT passed about 1.90 V within 1.42 us of the enable. It does not prove the 2 us start-up to within 2% of the final VOUT, the final VOUT, the ripple or the trip's accuracy, which are characterised over the corners and not screened. With the model's typical delays, a part whose start-up time constant is up to about 5 times the typical one still passes while taking up to about 2.4 us to settle. A part whose time constant is six times the slow corner's reads count 80 and fails (logic bench).
+The pass bit proves that the pull-up pulled VOUT below the falling trip, that the pump, the soft start and the comparator work, and that VOUT passed about 1.90 V within 1.46 us of the enable. It does not prove the 2 us start-up to within 2% of the final VOUT, the final VOUT, the ripple or the trip's accuracy, which are characterised over the corners and not screened. With the model's typical delays, a part whose start-up time constant is up to about 5 times the typical one still passes while taking up to about 2.4 us to settle. A part whose time constant is six times the slow corner's reads count 80 and fails (logic bench).
 
 A stuck part, whose PGOOD is still high at the end of the pull, reads pass 0, stuck 1 and count 0, with DONE on the first edge after the enable. A part whose PGOOD never rises reads pass 0, stuck 0 and count 255, with DONE 257 edges after the enable. The count is for your records.
 
@@ -426,22 +426,22 @@ A stuck part, whose PGOOD is still high at the end of the pull, reads pass 0, st
      - Model
      - Pass limit
    * - slow
-     - 64
-     - 63.8 cycles
-     - 64.2 cycles
-     - 71
+     - 66
+     - 65.9 cycles
+     - 66.5 cycles
+     - 73
    * - tt
-     - 49
-     - 48.5 cycles
-     - 48.5 cycles
-     - 71
+     - 51
+     - 50.0 cycles
+     - 50.2 cycles
+     - 73
    * - fast
-     - 33
-     - 32.8 cycles
-     - 32.6 cycles
-     - 71
+     - 34
+     - 33.9 cycles
+     - 33.8 cycles
+     - 73
 
-The first two columns come from the testmode bench of the sign-off run, which runs the whole macro through power-up and one TEST sequence with the logic co-simulated. The model column is the model bench's PGOOD time after the pump enable (1.284, 0.971 and 0.652 us at slow, tt and fast) in 20 ns cycles. A count outside these figures by more than a few cycles points at the clock, the load or the comparator. From TEST to the last SDO bit a test takes about 115 to 150 cycles at the corners above, and at most about 335 cycles (6.7 us) when PGOOD never rises.
+The first two columns come from the testmode bench of the sign-off run, which runs the whole macro through power-up and one TEST sequence with the logic co-simulated. The model column is the model bench's PGOOD time after the pump enable (1.330, 1.005 and 0.676 us at slow, tt and fast) in 20 ns cycles. A count outside these figures by more than a few cycles points at the clock, the load or the comparator. From TEST to the last SDO bit a test takes about 115 to 150 cycles at the corners above, and at most about 335 cycles (6.7 us) when PGOOD never rises.
 
 A TEST that is held high through reset starts no test until it falls and rises again.
 
@@ -457,7 +457,7 @@ The test logic runs on CLKIN1 at 50 MHz. It was put through the kit's stock Open
 How the figures were made
 -------------------------
 
-Every figure above comes from one sign-off run, ``signoff run signoff/curb.toml``, as ``bash .ci/run`` makes it in a fresh clone of the tree that holds this datasheet (report ``build/signoff/curb/report.json``), unless it names another run. Its benches are:
+Every figure above comes from one sign-off run, ``signoff run signoff/curb.toml``, as ``bash .ci/run`` makes it in a fresh clone (report ``build/signoff/curb/report.json``), unless it names another run. The test-mode figures at slow and the logic's slack come from ``signoff sim`` of those benches on the tree that holds this datasheet, after the test-mode run was lengthened to 5.7 us and the pass limit set to 73 cycles. Its benches are:
 
 .. list-table::
    :header-rows: 1
@@ -486,4 +486,4 @@ Every figure above comes from one sign-off run, ``signoff run signoff/curb.toml`
    * - logic, flow
      - The logic's Icarus testbench around the model, and the stock OpenROAD flow with timing at the slow and fast Liberty corners
 
-In that run the routed test logic had 6.269 ns of setup slack and 0.081 ns of hold slack with a 5% derate, no routing violation, and no failure in its 168 checks around the model and 18 cases of its own. The curves come from ``make curves`` on the circuit before the freeze.
+In the flow bench of the committed tree the routed test logic had 6.235 ns of setup slack and 0.057 ns of hold slack with a 5% derate, no routing violation, and no failure in its 168 checks around the model and 18 cases of its own. The curves come from ``make curves`` on the circuit before the freeze.

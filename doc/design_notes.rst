@@ -172,7 +172,7 @@ Logic outputs unknown to the operating point
    The clock-loss bench starts from a settled pump with the logic's flops set to the running state, but the operating point sees the co-simulated logic's outputs as unknown, so pump_en sat at 0.52 V. VDRV started from 70 mV, the soft start ran again with the pull-up holding VPUMP, and VOUT fell to 1.16 V before the clocks stopped. The bench now sets the logic's output nodes with .ic, as it does the floating pre-charge gates.
 
 PGOOD late after the clocks return (open)
-   After a clock loss the logic runs its reset synchroniser, its 64-cycle pull and a gap before the soft start, 1.34 us in all, so PGOOD came back 2.31 us after the clocks' return at tt and 2.62 us at slow in the sign-off run, against the 2 us row. Two changes were tried in development runs of the clock-loss bench at slow with 8 missing cycles, and neither is adopted. A 32-cycle pull gave 2.03 us. The same pull with the comparator's bias resistor halved, which doubles its tail current, gave 1.97 us. Both raised the largest forward bias from 0.321 to 0.341 V, because the pump restarts on a less drained VDRV, and both move the test count, so the shorter pull needs a review of VDRV's drain and of the restart's stress first.
+   After a clock loss the logic runs its reset synchroniser, its 64-cycle pull and a gap before the soft start, 1.34 us in all, so PGOOD came back 2.34 us after the clocks' return at tt and 2.67 us at slow in the sign-off run, against the 2 us row. Two changes were tried in development runs of the clock-loss bench at slow with 8 missing cycles, and neither is adopted. A 32-cycle pull gave 2.03 us. The same pull with the comparator's bias resistor halved, which doubles its tail current, gave 1.97 us. Both raised the largest forward bias from 0.321 to 0.341 V, because the pump restarts on a less drained VDRV, and both move the test count, so the shorter pull needs a review of VDRV's drain and of the restart's stress first.
 
 Schematics
 ----------

@@ -197,7 +197,7 @@ The built macro was read again as a designer would, with waveforms, an ammeter c
      - Rows pgood_trip and pgood_hysteresis (mean less three sigma at least 10 mV, mean plus three sigma at most 25 mV), 40 samples at every corner.
    * - The pass bit says only that PGOOD rose within 100 cycles, which a part whose start-up misses 2 us can still do.
      - medium
-     - The pass limit is the highest characterised count (64 cycles at slow) plus 10%, 71 cycles. The datasheet says what the bit proves and what it does not.
+     - The pass limit is the highest characterised count (66 cycles at slow) plus 10%, 73 cycles. The datasheet says what the bit proves and what it does not.
      - The logic bench's case with a start-up time constant six times the slow corner's, which reads pass 0, and the planted fault on the limit.
    * - A clock lost for 2 us with RST_N high lets VOUT fall to about 0.5 V, and the clocks' return restarts the pump on a full VDRV with a volt of forward bias.
      - high
@@ -237,7 +237,7 @@ The hysteresis, the gentle restart and the clock-loss park each changed the arch
      - low
      - None in the circuit. The logic is held in reset while VIN ramps, and the datasheet tells you to ignore PGOOD until VIN is up.
      - The function bench's power-up, whose logic is in reset during the ramp.
-   * - PGOOD's return after a clock loss takes the logic's whole sequence, two synchroniser cycles, the 64-cycle pull and a cycle's gap, 1.34 us, before the soft start, so it misses 2 us at tt and slow.
+   * - PGOOD's return after a clock loss takes the logic's whole sequence, two synchroniser cycles, the 64-cycle pull and a cycle's gap, 1.34 us, before the soft start, so it misses 2 us (2.34, 2.67 and 2.01 us at tt, slow and fast in the sign-off run).
      - high
      - Open. A 32-cycle pull with twice the comparator's tail current brought PGOOD back in 1.97 us at slow in a development run, but raised the forward bias to 0.341 V and moves the test count, so it must first be reviewed against VDRV's drain and the restart's stress.
      - Row clockloss_pgood, listed in signoff/pending with its best figures.

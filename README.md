@@ -25,27 +25,27 @@ RST_N  --->|  clkdet   |<-- CLKIN1, CLKIN2
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/curb.toml` of the committed tree in a fresh clone (`bash .ci/run`, report build/signoff/curb/report.json), unless the row names another run. The pump core (curb_pump_core) and the flying capacitors (curb_flycap) are drawn, and every bench simulates their extracted netlist (capacitance only). The other blocks are simulated as transistors from their xschem netlists, with estimated wire loads. signoff prints these rows as "met on the schematic" because part of each run is still schematic; the run's cells.spice holds the extracted core.
+Every figure below comes from the run `signoff run signoff/curb.toml` in a fresh clone (`bash .ci/run`, report build/signoff/curb/report.json), unless the row names another run. That run found the test-mode run too short at slow, whose count had grown to 66 cycles. The test-mode run now lasts 5.7 us and the pass limit follows the count (73 cycles), so the test-mode figures at slow come from `signoff sim signoff/curb.toml testmode --corner slow` and the logic's bench and flow figures from `signoff sim` of the logic and flow benches, all on the committed tree. Neither change touches the other benches. The pump core (curb_pump_core) and the flying capacitors (curb_flycap) are drawn, and every bench simulates their extracted netlist (capacitance only). The other blocks are simulated as transistors from their xschem netlists, with estimated wire loads. signoff prints these rows as "met on the schematic" because part of each run is still schematic; the run's cells.spice holds the extracted core.
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| Filtered ripple at 50 uA | at most 8 mV | 0.70 mV | 0.79 mV | 1.04 mV | extracted core | met |
-| Ripple, stretch | at most 3 mV | 0.70 mV | 0.79 mV | 1.04 mV | extracted core | met |
+| Filtered ripple at 50 uA | at most 8 mV | 0.47 mV | 0.53 mV | 0.70 mV | extracted core | met |
+| Ripple, stretch | at most 3 mV | 0.47 mV | 0.53 mV | 0.70 mV | extracted core | met |
 | VOUT/VIN at 50 uA | at least 1.80 | 1.945 | 1.937 | 1.947 | extracted core | met |
 | VOUT/VIN at 50 uA, stretch | at least 1.88 | 1.945 | 1.937 | 1.947 | extracted core | met |
 | VOUT/VIN, divider only, clkin2 1 ns early and late | at least 1.95 | 1.991 | 1.991 | 1.989 | extracted core | met |
-| Start-up to within 2% at 50 uA, from pump_en | at most 2 us | 0.86 us | 1.07 us | 0.58 us | extracted core | met |
+| Start-up to within 2% at 50 uA, from pump_en | at most 2 us | 0.92 us | 1.14 us | 0.64 us | extracted core | met |
 | PGOOD rising trip, mean and 3 sigma of 40 samples | 1.825 to 1.975 V | 1.883 to 1.914 V | 1.884 to 1.914 V | 1.883 to 1.914 V | schematic | met |
-| Whole macro from power-up, VOUT/VIN with PGOOD high | at least 1.80 | 1.943 | 1.934 | 1.946 | extracted core | met |
-| Test count against the restart-to-PGOOD time | at most 2 cycles | 0.51 | 0.19 | 0.19 | extracted core | met |
+| Whole macro from power-up, VOUT/VIN with PGOOD high | at least 1.80 | 1.943 | 1.933 | 1.946 | extracted core | met |
+| Test count against the restart-to-PGOOD time | at most 2 cycles | 0.99 | 0.12 | 0.14 | extracted core | met |
 | Model VOUT at 50 uA against the transistors | at most 15 mV | 0.01 mV | 0.02 mV | 0.00 mV | model against extracted core | met |
 | Model open-circuit VOUT/VIN (own row) | at least 1.95 | 1.992 | 1.991 | 1.989 | model | met |
 | Model output resistance (own row) | at most 3420 ohm | 1118 ohm | 1249 ohm | 1068 ohm | model | met |
 | Input power at 50 uA, with the test logic | at most 0.6 mW | 0.244 mW |  |  | extracted core, routed logic | met |
 | Efficiency at 50 uA, with the test logic (own row) | at least 0.50 | 0.477 |  |  | extracted core, routed logic | open |
 | Logic bench, failed checks and unknown outputs | 0 | 0 | | | Icarus, RTL and model | met |
-| Logic setup slack, slow and fast Liberty with 5% derate | at least 0 | 6.269 ns | | | routed logic | met |
-| Logic hold slack, slow and fast Liberty with 5% derate | at least 0 | 0.081 ns | | | routed logic | met |
+| Logic setup slack, slow and fast Liberty with 5% derate | at least 0 | 6.235 ns | | | routed logic | met |
+| Logic hold slack, slow and fast Liberty with 5% derate | at least 0 | 0.057 ns | | | routed logic | met |
 | Logic routing violations | 0 | 0 | | | routed logic | met |
 
 The project's own rows hold the device stress. The lv figure is the largest gate-source, gate-drain or drain-source voltage of the pump core's lv devices. The forward figure is the largest forward bias of any p+ to n-well or n+ to substrate junction of the macro (the pump core, the VDRV and VIN wells of the gate clocks and drivers, the soft start, PARK, the pull-up's switch, shifter, well and delay stage, and the clock gates). The reverse figure is the largest reverse bias of any n+ or n-well to the substrate, held to the 12 V junction breakdown (BVNPW and BVPNW) of the SG13G2 Process Specification, section 2, Process Control Parameters. The droop is the largest fall of VOUT below VIN while pump_en is high.
@@ -54,20 +54,20 @@ The project's own rows hold the device stress. The lv figure is the largest gate
 |---|---|---|---|---|---|---|
 | lv stress, settled at 50 uA | at most 1.32 V | 1.19 V | 1.13 V | 1.25 V | extracted core | met |
 | lv stress, settled with skew | at most 1.32 V | 1.22 V | 1.17 V | 1.28 V | extracted core | met |
-| lv stress in start-up | at most 1.65 V | 1.45 V | 1.37 V | 1.43 V | extracted core | met |
-| lv stress from power-up | at most 1.65 V | 1.35 V | 1.30 V | 1.41 V | extracted core | met |
-| lv stress through a test restart | at most 1.65 V | 1.48 V | 1.39 V | 1.46 V | extracted core | met |
+| lv stress in start-up | at most 1.65 V | 1.42 V | 1.35 V | 1.40 V | extracted core | met |
+| lv stress from power-up | at most 1.65 V | 1.32 V | 1.26 V | 1.38 V | extracted core | met |
+| lv stress through a test restart | at most 1.65 V | 1.43 V | 1.36 V | 1.43 V | extracted core | met |
 | lv stress in a reset of a running pump, both phases | at most 1.65 V | 1.20 V | 1.15 V | 1.25 V | extracted core | met |
-| Forward bias in start-up | at most 0.4 V | 0.234 V | 0.240 V | 0.330 V | extracted core | met |
-| Forward bias in start-up, held to 0.3 V | at most 0.3 V | 0.234 V | 0.240 V | 0.330 V | extracted core | open |
-| Forward bias from power-up | at most 0.4 V | 0.239 V | 0.241 V | 0.321 V | extracted core | met |
-| Forward bias from power-up, held to 0.3 V | at most 0.3 V | 0.239 V | 0.241 V | 0.321 V | extracted core | open |
-| Forward bias through a test restart | at most 0.4 V | 0.239 V | 0.322 V | 0.331 V | extracted core | met |
-| Forward bias through a test restart, held to 0.3 V | at most 0.3 V | 0.239 V | 0.322 V | 0.331 V | extracted core | open |
-| Forward bias in a reset of a running pump, both phases | at most 0.3 V | 0.168 V | 0.284 V | 0.188 V | extracted core | met |
-| Droop after the release, start-up | at most 100 mV | 45.0 mV | 55.1 mV | 40.9 mV | extracted core | met |
+| Forward bias in start-up | at most 0.4 V | 0.254 V | 0.240 V | 0.347 V | extracted core | met |
+| Forward bias in start-up, held to 0.3 V | at most 0.3 V | 0.254 V | 0.240 V | 0.347 V | extracted core | open |
+| Forward bias from power-up | at most 0.4 V | 0.239 V | 0.241 V | 0.334 V | extracted core | met |
+| Forward bias from power-up, held to 0.3 V | at most 0.3 V | 0.239 V | 0.241 V | 0.334 V | extracted core | open |
+| Forward bias through a test restart | at most 0.4 V | 0.248 V | 0.322 V | 0.346 V | extracted core | met |
+| Forward bias through a test restart, held to 0.3 V | at most 0.3 V | 0.248 V | 0.322 V | 0.346 V | extracted core | open |
+| Forward bias in a reset of a running pump, both phases | at most 0.3 V | 0.165 V | 0.284 V | 0.188 V | extracted core | met |
+| Droop after the release, start-up | at most 100 mV | 45.0 mV | 53.1 mV | 40.9 mV | extracted core | met |
 | Droop from power-up | at most 100 mV | 23.7 mV | 27.0 mV | 21.8 mV | extracted core | met |
-| Droop through power-up and a test restart | at most 100 mV | 108.9 mV | 27.0 mV | 55.0 mV | extracted core | open |
+| Droop through power-up and a test restart | at most 100 mV | 84.5 mV | 27.0 mV | 47.4 mV | extracted core | met |
 | Reverse bias at 50 uA | at most 12 V | 2.46 V | 2.36 V | 2.56 V | extracted core | met |
 | Reverse bias in start-up | at most 12 V | 2.46 V | 2.35 V | 2.56 V | extracted core | met |
 | Reverse bias from power-up | at most 12 V | 2.45 V | 2.35 V | 2.56 V | extracted core | met |
@@ -76,41 +76,41 @@ The circuit freeze added these own rows: the PGOOD hysteresis, the efficiency ab
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| PGOOD hysteresis, mean and 3 sigma of 40 samples | 10 to 25 mV | 14.2 to 16.0 mV |  |  | schematic | met |
-| Clock loss, forward bias | at most 0.4 V | 0.241 V | 0.321 V | 0.328 V | extracted core | met |
-| Clock loss, forward bias held to 0.3 V | at most 0.3 V | 0.241 V | 0.321 V | 0.328 V | extracted core | open |
-| Clock loss, lv stress | at most 1.65 V | 1.44 V | 1.36 V | 1.43 V | extracted core | met |
-| Clock loss, fall of VOUT below VIN | at most 100 mV | 45.1 mV | 55.1 mV | 41.1 mV | extracted core | met |
-| Clock loss, PGOOD high again after the clocks return | at most 2 us | 2.31 us | 2.62 us | 1.99 us | extracted core | open |
+| PGOOD hysteresis, mean and 3 sigma of 40 samples | 10 to 25 mV | 14.2 to 16.0 mV | 14.1 to 16.3 mV | 13.8 to 15.9 mV | schematic | met |
+| Clock loss, forward bias | at most 0.4 V | 0.254 V | 0.321 V | 0.343 V | extracted core | met |
+| Clock loss, forward bias held to 0.3 V | at most 0.3 V | 0.254 V | 0.321 V | 0.343 V | extracted core | open |
+| Clock loss, lv stress | at most 1.65 V | 1.41 V | 1.34 V | 1.40 V | extracted core | met |
+| Clock loss, fall of VOUT below VIN | at most 100 mV | 45.1 mV | 53.2 mV | 41.1 mV | extracted core | met |
+| Clock loss, PGOOD high again after the clocks return | at most 2 us | 2.34 us | 2.67 us | 2.01 us | extracted core | open |
 | Clock loss, detector output while the clocks are missing | -0.1 to 0.1 V | -0.025 V | -0.033 V | -0.019 V | extracted core | met |
 | Detector output with the clocks running, load run | at least 1.0 V | 1.198 V | 1.138 V | 1.257 V | extracted core | met |
 | Detector output with the clocks running, skew runs | at least 1.0 V | 1.198 V | 1.138 V | 1.257 V | extracted core | met |
 
 | Clocks missing | Forward bias, tt / slow / fast | PGOOD again, tt / slow / fast | Fall below VIN, tt / slow / fast |
 |---|---|---|---|
-| 4 cycles | 0.133 V / 0.151 V / 0.126 V | 0.00 us / 0.00 us / 0.00 us | 0.0 mV / 0.0 mV / 0.0 mV |
-| 8 cycles | 0.241 V / 0.321 V / 0.328 V | 2.31 us / 2.62 us / 1.99 us | 45.0 mV / 55.1 mV / 40.9 mV |
-| 16 cycles | 0.241 V / 0.318 V / 0.328 V | 2.31 us / 2.62 us / 1.99 us | 45.0 mV / 55.1 mV / 40.9 mV |
-| 32 cycles | 0.241 V / 0.312 V / 0.328 V | 2.31 us / 2.62 us / 1.99 us | 45.1 mV / 55.1 mV / 41.1 mV |
-| 2 us | 0.241 V / 0.298 V / 0.328 V | 2.31 us / 2.62 us / 1.99 us | 45.1 mV / 55.1 mV / 41.1 mV |
+| 4 cycles | 0.133 V / 0.150 V / 0.122 V | 0.00 us / 0.00 us / 0.00 us | 0.0 mV / 0.0 mV / 0.0 mV |
+| 8 cycles | 0.254 V / 0.321 V / 0.343 V | 2.34 us / 2.67 us / 2.01 us | 45.0 mV / 53.2 mV / 40.9 mV |
+| 16 cycles | 0.254 V / 0.318 V / 0.343 V | 2.34 us / 2.67 us / 2.01 us | 45.0 mV / 53.2 mV / 40.9 mV |
+| 32 cycles | 0.254 V / 0.312 V / 0.343 V | 2.34 us / 2.67 us / 2.01 us | 45.0 mV / 53.2 mV / 41.1 mV |
+| 2 us | 0.254 V / 0.298 V / 0.343 V | 2.34 us / 2.67 us / 2.01 us | 45.1 mV / 53.2 mV / 41.1 mV |
 
-At 4 missing cycles the detector does not fire and the pump runs on. From 8 cycles on it resets the logic, and the restart is the same for every dropout, so the figures barely move with its length. The count in test mode read 49, 64 and 33 cycles at tt, slow and fast, against 48.5, 63.8 and 32.8 cycles measured from the restart to the PGOOD rise, and 71 is the pass limit. The input power at slow and fast was 0.221 and 0.278 mW, of which the test logic drew 12.7, 11.2 and 17.8 uW at tt, slow and fast (in RUN, with its clock gated). The efficiency at 50 uA was 0.477, 0.500 and 0.442.
+At 4 missing cycles the detector does not fire and the pump runs on. From 8 cycles on it resets the logic, and the restart is the same for every dropout, so the figures barely move with its length. The count in test mode read 51, 66 and 34 cycles at tt, slow and fast, against 50.0, 65.9 and 33.9 cycles measured from the restart to the PGOOD rise, and 73 is the pass limit. The input power at slow and fast was 0.221 and 0.278 mW, of which the test logic drew 12.7, 11.2 and 17.8 uW at tt, slow and fast (in RUN, with its clock gated). The efficiency at 50 uA was 0.477, 0.500 and 0.442.
 
 The freeze moved every locked row, mostly through the lighter plate drivers. Before is the CI run of the tree before the freeze, and after is the run above.
 
 | Row | Limit | Before, tt / slow / fast | Smallest margin before | After, tt / slow / fast | Smallest margin after |
 |---|---|---|---|---|---|
-| Filtered ripple | at most 8 mV | 0.56 / 0.63 / 0.81 | 7.19 mV | 0.70 / 0.79 / 1.04 | 6.96 mV |
+| Filtered ripple | at most 8 mV | 0.56 / 0.63 / 0.81 | 7.19 mV | 0.47 / 0.53 / 0.70 | 7.30 mV |
 | VOUT/VIN at 50 uA | at least 1.8 | 1.949 / 1.941 / 1.950 | 0.141 | 1.945 / 1.937 / 1.947 | 0.137 |
 | VOUT/VIN with skew | at least 1.95 | 1.991 / 1.990 / 1.988 | 0.038 | 1.991 / 1.991 / 1.989 | 0.039 |
-| Start-up | at most 2 us | 0.90 / 1.11 / 0.62 | 0.89 us | 0.86 / 1.07 / 0.58 | 0.93 us |
+| Start-up | at most 2 us | 0.90 / 1.11 / 0.62 | 0.89 us | 0.92 / 1.14 / 0.64 | 0.86 us |
 | Input power (tt) | at most 0.6 mW | 0.314 | 0.286 mW | 0.244 | 0.356 mW |
 | PGOOD rising trip | 1.825 to 1.975 V | 1.884 to 1.915 V | 59 mV | 1.883 to 1.914 V | 58 mV |
-| VOUT/VIN from power-up | at least 1.8 | 1.947 / 1.938 / 1.949 | 0.138 | 1.943 / 1.934 / 1.946 | 0.134 |
-| Test count error | at most 2 cycles | 0.69 / 0.10 / 0.40 | 1.31 cycles | 0.51 / 0.19 / 0.19 | 1.49 cycles |
+| VOUT/VIN from power-up | at least 1.8 | 1.947 / 1.938 / 1.949 | 0.138 | 1.943 / 1.933 / 1.946 | 0.133 |
+| Test count error | at most 2 cycles | 0.69 / 0.10 / 0.40 | 1.31 cycles | 0.99 / 0.12 / 0.14 | 1.01 cycles |
 | Model VOUT error | at most 15 mV | 0.02 / 0.04 / 0.02 | 14.96 mV | 0.01 / 0.02 / 0.00 | 14.98 mV |
 
-The whole CI run, from a fresh clone with an empty HOME, took 3658 s on 8 cores (about 61 minutes), longer than the 50 minutes aimed at: the 15 clock-loss runs of 7 to 11 minutes each start only after the other benches, and the pump fault reruns the whole model bench at the end. The run of `signoff/curb.toml` ends `SIGNOFF OPEN`, with every failure listed in `signoff/pending` (see Open items), and the run of `signoff/curb_core.toml` ends `SIGNOFF PASS`. Four planted faults are caught: a divider tap moved one unit (row pgood_trip), a pump-node wire load entered as 1.5 pF instead of 15 fF (row model_open_ratio), the pass limit compared with < instead of <= (row logic_bench), and a via left out of the Msn gates in the layout script (LVS of `signoff/curb_core.toml`).
+The last whole CI run, from a fresh clone with an empty HOME, took 3431 s on 8 cores (about 57 minutes) and failed only on the test-mode run's length at slow, mended since as above. It is longer than the 50 minutes aimed at: the 15 clock-loss runs of 7 to 11 minutes each start only after the other benches, and the pump fault reruns the whole model bench at the end. The run of `signoff/curb.toml` ends `SIGNOFF OPEN`, with every failure listed in `signoff/pending` (see Open items), and the run of `signoff/curb_core.toml` ends `SIGNOFF PASS`. Four planted faults are caught: a divider tap moved one unit (row pgood_trip), a pump-node wire load entered as 1.5 pF instead of 15 fF (row model_open_ratio), the pass limit compared with < instead of <= (row logic_bench), and a via left out of the Msn gates in the layout script (LVS of `signoff/curb_core.toml`).
 
 ## Layout
 
@@ -218,7 +218,7 @@ When the tester raises TEST, the logic drops pump_en, raises pull_en one cycle l
 |---|---|
 | DONE | High from the edge that ends the count until three cycles after TEST falls |
 | SDO | Ten bits, one a CLKIN1 cycle, changing on rising edges from the edge that raises DONE: pass, stuck, then the 8-bit count MSB first. Sample each bit on the falling edge of CLKIN1, starting with the first falling edge at which DONE is high |
-| pass | PGOOD was low at the end of the pull and rose within 71 cycles of pump_en, the highest characterised count (64 at slow) plus 10% |
+| pass | PGOOD was low at the end of the pull and rose within 73 cycles of pump_en, the highest characterised count (66 at slow) plus 10% |
 | stuck | PGOOD was still high at the end of the pull |
 
 A count of 255 means that PGOOD never rose, and the pass bit is then low. A part whose PGOOD is stuck high reads pass 0, stuck 1 and count 0. Hold TEST low for at least two cycles between tests. A TEST held high through reset starts no test until it falls and rises again.
@@ -237,16 +237,16 @@ The model bench (`benches/model/model.tcl`, a command bench of `signoff/curb.tom
 |---|---|---|---|
 | VOUT_OPEN | 2.3897 V | 2.2701 V | 2.5064 V |
 | ROUT | 1118 ohm | 1249 ohm | 1068 ohm |
-| RIPPLE_OPEN, RIPPLE_SLOPE | 0.126 mV, 12.6 uV/uA | 0.120 mV, 14.6 uV/uA | 0.167 mV, 18.3 uV/uA |
-| START_DELAY, TAU_START | 0.614 us, 79 ns | 0.786 us, 95 ns | 0.401 us, 57 ns |
+| RIPPLE_OPEN, RIPPLE_SLOPE | 0.084 mV, 8.5 uV/uA | 0.080 mV, 9.9 uV/uA | 0.113 mV, 12.3 uV/uA |
+| START_DELAY, TAU_START | 0.622 us, 97 ns | 0.813 us, 106 ns | 0.399 us, 76 ns |
 | TRIP, TRIP_FALL | 1.8993 V, 1.8843 V | 1.8991 V, 1.8841 V | 1.8988 V, 1.8838 V |
-| CMP_DELAY (rising), falling delay printed only | 281 ns, 186 ns | 380 ns, 223 ns | 208 ns, 152 ns |
-| TAU_PULL | 97 ns | 103 ns | 78 ns |
-| PGOOD after pump_en, model and transistors (a fit residual) | 0.971 us, 0.971 us | 1.284 us, 1.284 us | 0.652 us, 0.653 us |
+| CMP_DELAY (rising), falling delay printed only | 290 ns, 192 ns | 386 ns, 230 ns | 218 ns, 156 ns |
+| TAU_PULL | 114 ns | 120 ns | 92 ns |
+| PGOOD after pump_en, model and transistors (a fit residual) | 1.005 us, 1.005 us | 1.330 us, 1.331 us | 0.676 us, 0.676 us |
 
 ## Test logic
 
-The logic bench (`benches/logic/run.tcl`, no corner) runs a self-checking Icarus testbench around `rtl/curb_test.sv` and the model: the power-up sequence, a TEST restart with its count and pass bit checked against the model's own start-up time, PGOOD stuck high, PGOOD that never rises, TEST dropped in each state, and a reset test that counts every unknown output. It also runs the 18 cases of `tests/logic`, which `make test` runs too. The last run had no failure in 168 checks and 18 cases. A case with a start-up time constant six times the slow corner's reads count 80 and pass 0, and a case at exactly the pass limit of 71 cycles reads pass 1.
+The logic bench (`benches/logic/run.tcl`, no corner) runs a self-checking Icarus testbench around `rtl/curb_test.sv` and the model: the power-up sequence, a TEST restart with its count and pass bit checked against the model's own start-up time, PGOOD stuck high, PGOOD that never rises, TEST dropped in each state, and a reset test that counts every unknown output. It also runs the 18 cases of `tests/logic`, which `make test` runs too. The last run had no failure in 168 checks and 18 cases. A case with a start-up time constant six times the slow corner's reads count 80 and pass 0, and a case at exactly the pass limit of 73 cycles reads pass 1.
 
 `flow/run.tcl` runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) on the logic, with CORNERS = slow fast, the IHP settings for fanout, tracks and fill, a clock tree of buf_1 cells without latency balancing, and the constraints in `flow/curb_test.sdc`. It then times the routed design with OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner a session, with a 5% derate. The flow bench runs it in its own folder and prints the worst setup and hold slack and the routing violations. The report readers have their own tests (`tests/flow`).
 
@@ -263,8 +263,8 @@ The sequencer's 18 flops take their clock through the kit's clock gate (sg13g2_l
 | Item | Best figure | What stands in the way |
 |---|---|---|
 | load_efficiency, at least 0.50 at tt | 0.477 at tt | The 20/6 um plate driver that the droop after power-up needs leaves about 0.29 pF of fixed load a plate. A 9/2.4 um driver gave 0.503 but 103.8 mV of droop after power-up, and a 5/2 um driver about 0.50 but 106.9 mV at slow |
-| startup_fwd_tight, function_fwd_tight, testmode_fwd_tight, clockloss_fwd_tight, at most 0.3 V | startup 0.330 V at fast, function 0.321 V at fast, testmode 0.331 V at fast, clockloss 0.328 V at fast | At fast, the plate drivers wake near 0.75 V of VDRV and a whole VDRV swing lifts each pump node above VPUMP before Mp opens. At slow, the gate clocks stand above VDRV just after the enable of a restart that follows a pull. Three changes of the soft start left the first at 0.346 V or more. The 0.4 V rows hold meanwhile |
-| clockloss_pgood, at most 2 us | 2.31 us at tt, 2.62 us at slow, 1.99 us at fast | After the clocks return the logic runs its synchroniser, its 64-cycle pull and a gap, 1.34 us, before the soft start |
+| startup_fwd_tight, function_fwd_tight, testmode_fwd_tight, clockloss_fwd_tight, at most 0.3 V | startup 0.347 V at fast, function 0.334 V at fast, testmode 0.346 V at fast, clockloss 0.343 V at fast | At fast, the plate drivers wake near 0.75 V of VDRV and a whole VDRV swing lifts each pump node above VPUMP before Mp opens. At slow, the gate clocks stand above VDRV just after the enable of a restart that follows a pull. Three changes of the soft start left the first at 0.346 V or more. The 0.4 V rows hold meanwhile |
+| clockloss_pgood, at most 2 us | 2.34 us at tt, 2.67 us at slow, 2.01 us at fast | After the clocks return the logic runs its synchroniser, its 64-cycle pull and a gap, 1.34 us, before the soft start |
 | The macro's area (floorplan:area) | about 165,000 um2 estimated | Cf stays at 60 pF, because 40 pF failed the droop after power-up, so the area must come from the drawing |
 | Five review findings (review: rows) | | A runt reset when a dropout ends at the detection time, a clock stopped at mid-rail, the bench's single stop level, a reset during the start-up hold, and no lv probe on the pull-up's delay stage. Each has its proposed fix in the design review |
 
