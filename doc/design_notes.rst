@@ -141,6 +141,9 @@ Slow start-up case counted one cycle high
 Second test read across the first result
    In the case with TEST low for two cycles between tests, the bench's tester went on sampling SDO while DONE of the first test was still high, and the second frame came out shifted by one bit. The case now waits for DONE to fall before it reads again.
 
+Test-mode run too short at slow after the freeze
+   In the sign-off run of the frozen circuit the test restart at slow took 65.9 cycles to PGOOD, two more than before, so DONE rose at 5.22 us and the last SDO bit fell after the 5.4 us run ended, and every test-mode row at slow gave no value. The run now lasts 5.7 us, and the pass limit follows its rule, the highest count plus 10%, from 71 to 73 cycles (signoff sim of the test-mode bench at slow: count 66, error 0.12 cycles).
+
 Real-number model
 -----------------
 
