@@ -26,7 +26,8 @@ csdo_load sdo 0 50f
 
 * Start every node at 0 V, as at a real power-up. With all sources at 0 the operating
 * point has floating gates and capacitor nodes, and a failed one leaves VPUMP near -1.2 V.
-.tran 20p 3.8u uic
+.param tran_step=20p
+.tran {tran_step} 3.8u uic
 .save v(vout) v(pgood) v(pump_en) v(pull_en)
 
 * output over the last 5 cycles, counted only with PGOOD high at the end

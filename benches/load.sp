@@ -27,7 +27,8 @@ iload vout 0 {iload}
 .ic v(vout)={1.9*vdd} v(xdut.vpump)={1.92*vdd}
 .ic v(xdut.xpump.xcore.gn1)={1.9*vdd} v(xdut.xpump.xcore.gn2)={1.9*vdd}
 
-.tran 20p 1.2u
+.param tran_step=20p
+.tran {tran_step} 1.2u
 .save v(vout) v(vsupply) v(clk1_src) v(clk2_src) i(vsupply) i(vclk1) i(vclk2)
 
 * output over the last 20 cycles

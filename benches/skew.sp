@@ -25,7 +25,8 @@ xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood rst_n rst_logic_n curb_
 .ic v(vout)={1.85*vdd} v(xdut.vpump)={1.85*vdd}
 .ic v(xdut.xpump.xcore.gn1)={1.9*vdd} v(xdut.xpump.xcore.gn2)={1.9*vdd}
 
-.tran 20p 1.0u
+.param tran_step=20p
+.tran {tran_step} 1.0u
 .save v(vout)
 
 * settled output, or 0 while it still moves more than 2 mV in 200 ns

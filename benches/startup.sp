@@ -32,8 +32,11 @@ iload vout 0 50u
 .include $ROOT/benches/curb_stress.meas
 .include $ROOT/benches/curb_droop.meas
 
+.param tran_step=20p
+.csparam tran_step={tran_step}
+
 .control
-tran 20p 3.0u
+tran $&tran_step 3.0u
 
 * final output, taken only where the last 400 ns agree within 2 mV
 meas tran t_en when v(pump_en)=0.6 rise=1

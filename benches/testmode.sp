@@ -1,75 +1,69 @@
-* CURB test-mode bench: power-up, then one TEST restart read through SDO, 5.7 us simulated
-* CPU: about 500 to 540 s a corner, one ngspice thread, measured in single-bench runs
-* The extracted core and the held pull-up raised it from about 350 s.
+* CURB test-mode bench: TEST raised on a settled pump with PGOOD high, read through SDO, 3.4 us simulated
+* CPU: measured below
 
-.param vin_start=0 vin_ramp=200n clk_start=2n skew_ns=0
-.param stress_from=0 stress_to=5.7u
-.include $ROOT/benches/curb_stimulus.inc
+* The clocks run from the pre-charged start, and TEST rises after five cycles.
+.param t_test=102n t_end=3.4u
+.param stress_from=0 stress_to={t_end}
+
+* supply through 1 ohm
+vsupply vsupply 0 {vdd}
+rsupply vsupply vin 1
+
+* differential 50 MHz clock through 100 ohm, 100 ps edges
+vclk1 clk1_src 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
+rclk1 clk1_src clkin1 100
+vclk2 clk2_src 0 pulse(0 {vdd} 12n 100p 100p 9.9n 20n)
+rclk2 clk2_src clkin2 100
+
+vref vref_src 0 0.6
+rref vref_src vref 10k
+
+* tester inputs through 1 kohm, reset high throughout
+vrst_n rst_n_src 0 {vdd}
+rrst_n rst_n_src rst_n 1k
+vtest test_src 0 pwl(0 0 {t_test} 0 {t_test+100p} {vdd})
+rtest test_src test 1k
+
 .include $ROOT/spice/curb_pump.spice
 .include $ROOT/spice/curb_analog.spice
-.include $ROOT/spice/curb_logic.spice
-
-* VIN ramps from 0 in 200 ns, reset is released at 240 ns, and TEST rises on the running pump at 2.5 us.
-vrst_n rst_n_src 0 pwl(0 0 240n 0 240.1n {vdd})
-rrst_n rst_n_src rst_n 1k
-vtest test_src 0 pwl(0 0 2.5u 0 2.5001u {vdd})
-rtest test_src test 1k
+.include $ROOT/build/spice/curb_logic_running.spice
 
 xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood rst_n rst_logic_n curb_analog
 xlogic clkin1 rst_logic_n test pgood pull_en pump_en done sdo vin 0 curb_logic
-* Load of 50 uA at 1.9 VIN, as a resistor, because a current sink would pull VOUT
-* below ground while the supply ramps and the pump is parked.
+* Load of 50 uA at 1.9 VIN, as a resistor, as in the power-up benches
 rload vout 0 {1.9*vdd/50u}
 cdone_load done 0 50f
 csdo_load sdo 0 50f
 
-.save v(vout) v(pgood) v(pump_en) v(pull_en) v(done) v(sdo)
+.include $ROOT/benches/curb_operating_point.inc
+
+* Start from a converged operating point near the settled output, with the logic in the
+* running state that power-up leaves, both halves in pre-charge as before the first clock
+* edge, and each floating pre-charge gate at its boosted level.
+.ic v(vout)={1.9*vdd} v(xdut.vpump)={1.92*vdd}
+.ic v(xdut.xpump.xcore.gn1)={1.9*vdd} v(xdut.xpump.xcore.gn2)={1.9*vdd}
+* The logic's outputs are unknown to the operating point, so they are set as it starts.
+.ic v(pump_en)={vdd} v(xlogic.pump_a)={vdd} v(pull_en)=0 v(xlogic.pull_a)=0
+.ic v(done)=0 v(xlogic.done_a)=0 v(sdo)=0 v(xlogic.sdo_a)=0
+
+.save v(vout) v(vin) v(pgood) v(pump_en) v(pull_en) v(done) v(sdo) v(test) v(rst_logic_n)
 
 .include $ROOT/benches/curb_stress.meas
 .include $ROOT/benches/curb_droop.meas
 
+.param tran_step=20p
+.csparam tran_step={tran_step}
+
 .control
-* Start every node at 0 V, as at a real power-up. The operating point of the
-* whole macro with its logic fails at slow and leaves the bridges alternating.
-tran 20p 5.7u uic
+tran $&tran_step 3.4u
 
-* restart edge and PGOOD rise on the transistors
-meas tran t_restart when v(pump_en)=0.6 rise=2
-meas tran t_pgood when v(pgood)=0.6 rise=1 from=$&t_restart
-let cycles_measured = (t_pgood - t_restart)/20n
+* PGOOD at the TEST edge, which the production entry needs high
+meas tran t_test_edge when v(test)=0.6 rise=1
+meas tran pgood_at_test_v find v(pgood) at=$&t_test_edge
 
-* Read SDO at the falling clock edges after DONE: pass, stuck, then the count MSB first.
-meas tran t_done when v(done)=0.6 rise=1
-let t_bit = t_done + 10n
-meas tran sdo_pass find v(sdo) at=$&t_bit
-let t_bit = t_done + 30n
-meas tran sdo_stuck find v(sdo) at=$&t_bit
-let t_bit = t_done + 50n
-meas tran sdo_c7 find v(sdo) at=$&t_bit
-let t_bit = t_done + 70n
-meas tran sdo_c6 find v(sdo) at=$&t_bit
-let t_bit = t_done + 90n
-meas tran sdo_c5 find v(sdo) at=$&t_bit
-let t_bit = t_done + 110n
-meas tran sdo_c4 find v(sdo) at=$&t_bit
-let t_bit = t_done + 130n
-meas tran sdo_c3 find v(sdo) at=$&t_bit
-let t_bit = t_done + 150n
-meas tran sdo_c2 find v(sdo) at=$&t_bit
-let t_bit = t_done + 170n
-meas tran sdo_c1 find v(sdo) at=$&t_bit
-let t_bit = t_done + 190n
-meas tran sdo_c0 find v(sdo) at=$&t_bit
-let half = 0.6
-let count_read = 128*(sdo_c7 gt half) + 64*(sdo_c6 gt half) + 32*(sdo_c5 gt half) + 16*(sdo_c4 gt half)
-let count_read = count_read + 8*(sdo_c3 gt half) + 4*(sdo_c2 gt half) + 2*(sdo_c1 gt half) + (sdo_c0 gt half)
-
-* A clear pass bit or a set stuck bit fails the row with 255 cycles.
-let trusted = (sdo_pass gt half) * (sdo_stuck lt half)
-let count_error_cycles = trusted*abs(count_read - cycles_measured) + (1-trusted)*255
-echo "count_read = $&count_read"
-echo "cycles_measured = $&cycles_measured"
-echo "count_error_cycles = $&count_error_cycles"
+* read the count of the first start, the test restart
+let restart_edge = 1
+.include $ROOT/benches/curb_test_readout.inc
 
 * Stop here, because ngspice would run the .meas lines a second time and fail them.
 quit

@@ -35,10 +35,13 @@ csdo sdo 0 50f
 
 @state@
 
+.param tran_step=20p
+.csparam tran_step={tran_step}
+
 .control
 save v(vsupply) v(clk1_src) i(vsupply) i(vclk1) v(vin) v(pull_en) v(pump_en) v(done) v(sdo)
 + v(xlogic.xtest.sequencer_clk)
-tran 20p 120n
+tran $&tran_step 120n
 
 * power over the four cycles after the first two
 let supply_power = -v(vsupply)*i(vsupply)

@@ -34,20 +34,25 @@ proc write_file {path text} {
     close $handle
 }
 
-# Write the analog deck
-# The deck's title gives way to the corner's header and netlist, and a parameter that the run
-# sets (SIGNOFF_ILOAD for iload) replaces the deck's default.
-set deck [read_file [file join $root benches load.sp]]
-set body [string range $deck [expr {[string first \n $deck] + 1}] end]
-foreach line [regexp -all -inline -line {^\.param .*$} $body] {
-    foreach {match name} [regexp -all -inline {(\w+)=\S+} $line] {
-        set variable SIGNOFF_[string toupper $name]
-        if {[info exists env($variable)]} {
-            set body [regsub "\\m$name=\\S+" $body "$name=$env($variable)"]
-            puts "load: $name = $env($variable)"
+# Put a parameter that the run sets (SIGNOFF_ILOAD for iload) in place of the deck's default
+proc set_parameters {text} {
+    global env
+    foreach line [regexp -all -inline -line {^\.param .*$} $text] {
+        foreach {match name} [regexp -all -inline {(\w+)=\S+} $line] {
+            set variable SIGNOFF_[string toupper $name]
+            if {[info exists env($variable)]} {
+                set text [regsub "\\m$name=\\S+" $text "$name=$env($variable)"]
+                puts "load: $name = $env($variable)"
+            }
         }
     }
+    return $text
 }
+
+# Write the analog deck
+# The deck's title gives way to the corner's header and netlist.
+set deck [read_file [file join $root benches load.sp]]
+set body [set_parameters [string range $deck [expr {[string first \n $deck] + 1}] end]]
 set body [string map [list \$ROOT $root] $body]
 write_file [file join $dir analog.sp] \
     "* CURB load bench, analog part\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n$body"
@@ -58,8 +63,8 @@ if {[catch {power::state_ic [read_file $gates] xlogic.xtest $power::run_state "{
     exit 1
 }
 set deck [read_file [file join $here logic.sp]]
-set deck [string map [list @header@ $env(SIGNOFF_HEADER) @cells@ $cells @root@ $root \
-    @state@ $state] $deck]
+set deck [set_parameters [string map [list @header@ $env(SIGNOFF_HEADER) @cells@ $cells \
+    @root@ $root @state@ $state] $deck]]
 write_file [file join $dir logic.sp] $deck
 
 # Run both decks at once, one thread each

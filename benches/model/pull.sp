@@ -24,7 +24,7 @@ xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood rst_n rst_logic_n curb_
 
 .control
 save v(vout) v(pull_en) v(pgood)
-tran 20p 0.5u
+tran @step@ 0.5u
 
 * fall to 1/e of the step, and the PGOOD edge after the falling trip
 meas tran t_pull when v(pull_en)=@half@ rise=1

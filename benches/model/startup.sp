@@ -26,7 +26,7 @@ iload vout 0 50u
 
 .control
 save v(vout) v(pump_en) v(pgood)
-tran 20p 1.6u
+tran @step@ 1.6u
 
 * crossings of the trip and of the high level, and the PGOOD edge
 meas tran t_enable when v(pump_en)=@half@ rise=1

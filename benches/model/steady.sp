@@ -26,7 +26,7 @@ iload vout 0 @load@
 
 .control
 save v(vout)
-tran 20p 0.6u
+tran @step@ 0.6u
 
 * output over the last five cycles, and the five before them to show that it has settled
 meas tran vout_before avg v(vout) from=0.4u to=0.5u
