@@ -64,12 +64,13 @@ test: all check-schematics
 	$(MAKE) --no-print-directory test-rules
 	$(MAKE) --no-print-directory rules
 
-# stress, droop, load and PGOOD trip measurements against known signals
+# stress, droop, load, PGOOD trip and noise measurements against known signals
 .PHONY: test-meas
 test-meas: netlist
 	tclsh tests/meas/run.tcl
 	tclsh tests/load/run.tcl
 	tclsh tests/pgood/run.tcl
+	tclsh tests/noise/run.tcl
 
 # model fit against known answers, and the model's own equations in Icarus
 .PHONY: test-model

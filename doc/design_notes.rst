@@ -218,3 +218,9 @@ Operating point failing in the pre-charged and parked benches
 
 Stress measurements lost in decks with a control block
    Without the save of the measured expressions (pa_00 upward), every stress measurement failed in the decks whose transient runs in a control block. The shared measurements save pa_00 to pa_39, which leaves room for a deck's own expressions.
+
+Noise bench's gate hold at fast
+   The first noise run at fast stopped because the hold on the transferring Mp gate carried 1.03 uA against a 1 uA bound. The current is the hv keeper from GP to CLKP at 105 C, which in the running pump discharges Csp by about 10 mV over a phase. The bound is now 2 uA, which moves even Csn by only about 40 mV in a phase.
+
+Low-frequency output noise from a frozen phase
+   In the noise bench at tt, VOUT's density was 2.8 uV/rtHz at 1 kHz and the integral from 1 kHz to 1 GHz 82 uV rms, almost all of it below 10 kHz. At slow in phase a, nearly all of the density at 1 kHz is the flicker noise of the hv keeper from GP1 to CLKP1, which in a frozen phase modulates Mp1's gate without limit, into a VOUT node that only the capacitors and the divider hold. In the running pump Msp resets each Mp gate every cycle, and the pump's switched-capacitor output resistance (about 500 ohm) holds VOUT at low frequency, so the integral is an upper bound. It is kept as such, and the bench also prints the integral from 1 MHz up.
