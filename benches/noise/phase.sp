@@ -8,7 +8,7 @@
 * A frozen phase has neither the pump's switched-capacitor output resistance nor the refresh of
 * its gates, so VOUT's node is far higher in impedance below a few MHz than in the running
 * pump, and the figure below about 1 MHz is an upper bound.
-* CPU: about 3 s a phase, one ngspice thread.
+* CPU: about 1 s a phase, one ngspice thread.
 .param iload=50u
 
 * supply through 1 ohm, and each input clock held at its level in the phase

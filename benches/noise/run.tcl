@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # CURB output noise bench
-# CPU: about 30 s a corner, one ngspice thread, 25 s of it the settling transient
+# CPU: about 32 s a corner, one ngspice thread, 30 s of it the settling transient
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]

@@ -1,7 +1,7 @@
 * CURB noise bench, settled pump at 50 uA
 * Starts from a converged operating point near the settled output (the .ic lines below) and
 * runs 25 cycles at a 100 ps step, which gave the held levels of 20 ps to 0.1 mV at tt.
-* CPU: about 25 s a corner, one ngspice thread.
+* CPU: about 30 s a corner, one ngspice thread.
 .param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0 iload=50u
 .include $ROOT/benches/curb_stimulus.inc
 .include $ROOT/spice/curb_pump.spice
