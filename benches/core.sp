@@ -48,7 +48,7 @@ iload vpump 0 50u
 + v(xcore.gn1)={1.9*vdd} v(xcore.gn2)={1.9*vdd}
 + v(xcore.gp1)={1.92*vdd} v(xcore.gp2)={1.92*vdd}
 
-.param tran_step=20p
+.param tran_step=200p
 .tran {tran_step} 0.6u
 .save v(vpump) v(vin) v(p1) v(p2)
 

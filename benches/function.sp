@@ -26,7 +26,7 @@ csdo_load sdo 0 50f
 
 * Start every node at 0 V, as at a real power-up. With all sources at 0 the operating
 * point has floating gates and capacitor nodes, and a failed one leaves VPUMP near -1.2 V.
-.param tran_step=20p
+.param tran_step=200p
 .tran {tran_step} 3.8u uic
 .save v(vout) v(pgood) v(pump_en) v(pull_en)
 

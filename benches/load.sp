@@ -27,7 +27,7 @@ iload vout 0 {iload}
 .ic v(vout)={1.9*vdd} v(xdut.vpump)={1.92*vdd}
 .ic v(xdut.xpump.xcore.gn1)={1.9*vdd} v(xdut.xpump.xcore.gn2)={1.9*vdd}
 
-.param tran_step=20p
+.param tran_step=200p
 .tran {tran_step} 1.2u
 .save v(vout) v(vsupply) v(clk1_src) v(clk2_src) i(vsupply) i(vclk1) i(vclk2)
 

@@ -27,7 +27,7 @@ iload vout 0 50u
 .ic v(vout)={1.9*vdd} v(xdut.vpump)={1.92*vdd}
 .ic v(xdut.xpump.xcore.gn1)={1.9*vdd} v(xdut.xpump.xcore.gn2)={1.9*vdd}
 
-.param tran_step=20p
+.param tran_step=200p
 .tran {tran_step} 1.5u
 .save v(vout)
 

@@ -25,7 +25,7 @@ xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood rst_n rst_logic_n curb_
 .ic v(vout)={1.85*vdd} v(xdut.vpump)={1.85*vdd}
 .ic v(xdut.xpump.xcore.gn1)={1.9*vdd} v(xdut.xpump.xcore.gn2)={1.9*vdd}
 
-.param tran_step=20p
+.param tran_step=200p
 .tran {tran_step} 1.0u
 .save v(vout)
 

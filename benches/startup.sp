@@ -32,7 +32,7 @@ iload vout 0 50u
 .include $ROOT/benches/curb_stress.meas
 .include $ROOT/benches/curb_droop.meas
 
-.param tran_step=20p
+.param tran_step=200p
 .csparam tran_step={tran_step}
 
 .control

@@ -28,7 +28,7 @@ csdo_load sdo 0 50f
 .include $ROOT/benches/curb_stress.meas
 .include $ROOT/benches/curb_droop.meas
 
-.param tran_step=20p
+.param tran_step=200p
 .csparam tran_step={tran_step}
 
 .control

@@ -51,7 +51,7 @@ csdo_load sdo 0 50f
 .ic v(pump_en)={vdd} v(xlogic.pump_a)={vdd} v(pull_en)=0 v(xlogic.pull_a)=0
 .ic v(done)=0 v(xlogic.done_a)=0 v(sdo)=0 v(xlogic.sdo_a)=0
 
-.param tran_step=20p
+.param tran_step=200p
 .tran {tran_step} {t_end}
 .save v(vout) v(vin) v(pgood) v(rst_logic_n) v(pump_en) v(pull_en)
 

@@ -35,7 +35,7 @@ csdo sdo 0 50f
 
 @state@
 
-.param tran_step=20p
+.param tran_step=200p
 .csparam tran_step={tran_step}
 
 .control

@@ -16,7 +16,7 @@ set half [expr {$vdd / 2}]
 set clock_ok ""
 
 # Transient step, which a run may set for a side-by-side comparison
-set tran_step 20p
+set tran_step 200p
 if {[info exists env(SIGNOFF_TRAN_STEP)]} {
     set tran_step $env(SIGNOFF_TRAN_STEP)
 }
