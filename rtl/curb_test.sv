@@ -66,8 +66,10 @@ module curb_test (
   assign pass = !stuck && count <= PASS_LIMIT;
 
   // Gate the sequencer's clock outside a test
-  // Its flops hold still in RUN until an armed TEST request, so they take no edge there.
-  assign active = state != RUN || (test_seen && armed);
+  // Its flops hold still in RUN until an armed TEST request, so they take no edge there. A low
+  // pump_en in RUN opens the gate too, because only a reset that reached some flops and not
+  // others leaves that state, and the sequencer must then run its pull.
+  assign active = state != RUN || (test_seen && armed) || !pump_en;
 
   sg13g2_lgcp_1 sequencer_gate (.CLK(clk), .GATE(active), .GCLK(sequencer_clk));
 
@@ -96,8 +98,11 @@ module curb_test (
       stuck <= 1'b0;
     end else begin
       case (state)
+        // Restart through the pull whenever the pump is found stopped in RUN
         RUN:
-          if (test_seen && armed) begin
+          if (!pump_en)
+            state <= PARK;
+          else if (test_seen && armed) begin
             pump_en <= 1'b0;
             testing <= 1'b1;
             state <= PARK;

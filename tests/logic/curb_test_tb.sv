@@ -416,6 +416,29 @@ module curb_test_tb;
     check(cycles(pull_fall_at, pump_rise_at) == 1, "pump_en rises one cycle after pull_en falls");
     end_case("reset while counting");
 
+    // A runt reset that cleared pump_en alone
+    // The flop is forced low for 1 ns and keeps that value once released, while the state stays RUN.
+    begin_case("pump_en cleared alone in RUN");
+    test = 1'b0;
+    repeat (5) @(posedge clk);
+    settle();
+    clear_edges();
+    force dut.pump_en = 1'b0;
+    #1ns;
+    release dut.pump_en;
+    wait_for(PULL_EN, 1'b1, 4, seen);
+    check(seen, "pull_en rises within 3 cycles");
+    wait_for(PUMP_EN, 1'b1, PULL_CYCLES + 6, seen);
+    check(seen, "pump_en rises again");
+    check(cycles(pull_rise_at, pull_fall_at) == PULL_CYCLES,
+          $sformatf("pull_en high %0d cycles, not %0d", cycles(pull_rise_at, pull_fall_at), PULL_CYCLES));
+    check(cycles(pull_fall_at, pump_rise_at) == 1, "pump_en rises one cycle after pull_en falls");
+    repeat (PASS_LIMIT) @(posedge clk);
+    #1ns;
+    check(pump_en === 1'b1 && pull_en === 1'b0 && done_edges == 0 && pull_edges == 2,
+          "pump left running, with no test result");
+    end_case("pump_en cleared alone in RUN");
+
     // A fresh TEST edge after reset
     test = 1'b0;
     repeat (5) @(posedge clk);

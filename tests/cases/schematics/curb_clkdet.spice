@@ -1,34 +1,59 @@
-* Netlist of curb_clkdet as first drawn
+* Netlist of curb_clkdet with Schmitt inputs and the held reset
 .subckt curb_clkdet CLKIN1 CLKIN2 RST_N RST_LOGIC_N VIN VSS
 *.PININFO CLKIN1:I CLKIN2:I RST_N:I RST_LOGIC_N:O VIN:B VSS:B
-XMLP1 LOW1 CLKIN1 VIN VIN sg13_lv_pmos w=0.15u l=17u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMLN1 LOW1 CLKIN1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMS11 SP1 CLKIN1 VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS12 CLK1_B CLKIN1 SP1 VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS13 CLK1_B CLKIN1 SN1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS14 SN1 CLKIN1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS15 VSS CLK1_B SP1 VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS16 VIN CLK1_B SN1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS17 CLK1 CLK1_B VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS18 CLK1 CLK1_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS21 SP2 CLKIN2 VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS22 CLK2_B CLKIN2 SP2 VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS23 CLK2_B CLKIN2 SN2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS24 SN2 CLKIN2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS25 VSS CLK2_B SP2 VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS26 VIN CLK2_B SN2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS27 CLK2 CLK2_B VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS28 CLK2 CLK2_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMLP1 LOW1 VSS VIN VIN sg13_lv_pmos w=0.15u l=21u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMLN1 LOW1 CLK1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XCL1 LOW1 VSS cap_cmim w=6e-6 l=6e-6 m=1
-XMLP2 LOW2 CLKIN2 VIN VIN sg13_lv_pmos w=0.15u l=17u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMLN2 LOW2 CLKIN2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMLP2 LOW2 VSS VIN VIN sg13_lv_pmos w=0.15u l=21u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMLN2 LOW2 CLK2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XCL2 LOW2 VSS cap_cmim w=6e-6 l=6e-6 m=1
-XMHP1 HIGH1 CLKIN1 VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMHN1 HIGH1 CLKIN1 VSS VSS sg13_lv_nmos w=0.15u l=51u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMHP1 HIGH1 VSS VIN VIN sg13_lv_pmos w=0.15u l=21u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMHN1 HIGH1 CLK1_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XCH1 HIGH1 VSS cap_cmim w=6e-6 l=6e-6 m=1
-XMHP2 HIGH2 CLKIN2 VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMHN2 HIGH2 CLKIN2 VSS VSS sg13_lv_nmos w=0.15u l=51u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMHP2 HIGH2 VSS VIN VIN sg13_lv_pmos w=0.15u l=21u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMHN2 HIGH2 CLK2_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XCH2 HIGH2 VSS cap_cmim w=6e-6 l=6e-6 m=1
 XMA1 net1 LOW1 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMA2 CLEAR_LOW LOW2 net1 VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMA3 CLEAR_LOW LOW1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMA4 CLEAR_LOW LOW2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMB1 STUCK_HIGH HIGH1 VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMB2 STUCK_HIGH HIGH2 VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMB3 STUCK_HIGH HIGH1 net2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMB4 net2 HIGH2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMC1 CLEAR_HIGH STUCK_HIGH VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMC2 CLEAR_HIGH STUCK_HIGH VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMD1 RESET_B RST_N VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMD2 RESET_B CLEAR_LOW VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMD3 RESET_B CLEAR_HIGH VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMD4 RESET_B RST_N net3 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
-XMD5 net3 CLEAR_LOW net4 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
-XMD6 net4 CLEAR_HIGH VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
-XME1 RST_LOGIC_N RESET_B VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XME2 RST_LOGIC_N RESET_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMB1 net2 HIGH1 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMB2 CLEAR_HIGH HIGH2 net2 VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMB3 CLEAR_HIGH HIGH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMB4 CLEAR_HIGH HIGH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMD1 LOST CLEAR_LOW VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMD2 LOST CLEAR_HIGH VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMD3 LOST CLEAR_LOW net3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMD4 net3 CLEAR_HIGH VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMF1 HELD_B LOST VIN VIN sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMF2 HELD_B LOST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XCF HELD_B VSS cap_cmim w=6e-6 l=6e-6 m=1
+XMG1 SP3 HELD_B VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMG2 HELD HELD_B SP3 VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMG3 HELD HELD_B SN3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMG4 SN3 HELD_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMG5 VSS HELD SP3 VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMG6 VIN HELD SN3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMH1 RST_B RST_N VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMH2 RST_B RST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XME1 net4 HELD VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XME2 RST_LOGIC_N RST_B net4 VIN sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XME3 RST_LOGIC_N HELD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XME4 RST_LOGIC_N RST_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 .ends
