@@ -138,12 +138,13 @@ as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 180 0 0 {name=MA4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
-C {lab_pin.sym} 2860 70 2 0 {name=l41 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 2740 -20 0 0 {name=l42 sig_type=std_logic lab=LOW1}
-C {lab_pin.sym} 2740 70 0 0 {name=l43 sig_type=std_logic lab=LOW2}
-C {lab_pin.sym} 2740 180 0 0 {name=l44 sig_type=std_logic lab=LOW1}
-C {lab_pin.sym} 2940 180 0 0 {name=l45 sig_type=std_logic lab=LOW2}
-C {lab_pin.sym} 3060 130 2 0 {name=l46 sig_type=std_logic lab=CLEAR_LOW}
+C {lab_wire.sym} 2780 25 0 0 {name=l41 sig_type=std_logic lab=CLEAR_LOW_M}
+C {lab_pin.sym} 2860 70 2 0 {name=l42 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 2740 -20 0 0 {name=l43 sig_type=std_logic lab=LOW1}
+C {lab_pin.sym} 2740 70 0 0 {name=l44 sig_type=std_logic lab=LOW2}
+C {lab_pin.sym} 2740 180 0 0 {name=l45 sig_type=std_logic lab=LOW1}
+C {lab_pin.sym} 2940 180 0 0 {name=l46 sig_type=std_logic lab=LOW2}
+C {lab_pin.sym} 3060 130 2 0 {name=l47 sig_type=std_logic lab=CLEAR_LOW}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -20 0 0 {name=MB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
@@ -156,12 +157,13 @@ as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 180 0 0 {name=MB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
-C {lab_pin.sym} 3300 70 2 0 {name=l47 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 3180 -20 0 0 {name=l48 sig_type=std_logic lab=HIGH1}
-C {lab_pin.sym} 3180 70 0 0 {name=l49 sig_type=std_logic lab=HIGH2}
-C {lab_pin.sym} 3180 180 0 0 {name=l50 sig_type=std_logic lab=HIGH1}
-C {lab_pin.sym} 3380 180 0 0 {name=l51 sig_type=std_logic lab=HIGH2}
-C {lab_pin.sym} 3500 130 2 0 {name=l52 sig_type=std_logic lab=CLEAR_HIGH}
+C {lab_wire.sym} 3220 25 0 0 {name=l48 sig_type=std_logic lab=CLEAR_HIGH_M}
+C {lab_pin.sym} 3300 70 2 0 {name=l49 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 3180 -20 0 0 {name=l50 sig_type=std_logic lab=HIGH1}
+C {lab_pin.sym} 3180 70 0 0 {name=l51 sig_type=std_logic lab=HIGH2}
+C {lab_pin.sym} 3180 180 0 0 {name=l52 sig_type=std_logic lab=HIGH1}
+C {lab_pin.sym} 3380 180 0 0 {name=l53 sig_type=std_logic lab=HIGH2}
+C {lab_pin.sym} 3500 130 2 0 {name=l54 sig_type=std_logic lab=CLEAR_HIGH}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3640 -20 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
@@ -174,12 +176,13 @@ as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3640 190 0 0 {name=MD4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 3740 100 2 0 {name=l53 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 -20 0 0 {name=l54 sig_type=std_logic lab=CLEAR_LOW}
-C {lab_pin.sym} 3820 -20 0 0 {name=l55 sig_type=std_logic lab=CLEAR_HIGH}
-C {lab_pin.sym} 3620 100 0 0 {name=l56 sig_type=std_logic lab=CLEAR_LOW}
-C {lab_pin.sym} 3620 190 0 0 {name=l57 sig_type=std_logic lab=CLEAR_HIGH}
-C {lab_pin.sym} 3940 40 2 0 {name=l58 sig_type=std_logic lab=LOST}
+C {lab_pin.sym} 3740 100 2 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 3660 145 0 0 {name=l56 sig_type=std_logic lab=LOST_M}
+C {lab_pin.sym} 3620 -20 0 0 {name=l57 sig_type=std_logic lab=CLEAR_LOW}
+C {lab_pin.sym} 3820 -20 0 0 {name=l58 sig_type=std_logic lab=CLEAR_HIGH}
+C {lab_pin.sym} 3620 100 0 0 {name=l59 sig_type=std_logic lab=CLEAR_LOW}
+C {lab_pin.sym} 3620 190 0 0 {name=l60 sig_type=std_logic lab=CLEAR_HIGH}
+C {lab_pin.sym} 3940 40 2 0 {name=l61 sig_type=std_logic lab=LOST}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 60 0 0 {name=MF1 l=6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u}
@@ -187,8 +190,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4100 210 0 0 {name=MF2 l=0.13u w=1u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {sg13g2_pr/cap_cmim.sym} 4200 200 0 0 {name=CF model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4060 135 0 0 {name=l59 sig_type=std_logic lab=LOST}
-C {lab_pin.sym} 4300 135 2 0 {name=l60 sig_type=std_logic lab=HELD_B}
+C {lab_pin.sym} 4060 135 0 0 {name=l62 sig_type=std_logic lab=LOST}
+C {lab_pin.sym} 4300 135 2 0 {name=l63 sig_type=std_logic lab=HELD_B}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 0 0 0 {name=MG1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
@@ -207,26 +210,26 @@ as=0.174p ad=0.174p ps=1.78u pd=1.78u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4640 180 0 0 {name=MG6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.174p ad=0.174p ps=1.78u pd=1.78u}
-C {lab_pin.sym} 4520 90 2 0 {name=l61 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 4520 180 2 0 {name=l62 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4460 135 0 0 {name=l63 sig_type=std_logic lab=HELD_B}
-C {lab_pin.sym} 4660 90 2 0 {name=l64 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4680 60 2 0 {name=l65 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 4660 150 2 0 {name=l66 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 4680 180 2 0 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4620 60 0 0 {name=l68 sig_type=std_logic lab=HELD}
-C {lab_pin.sym} 4620 180 0 0 {name=l69 sig_type=std_logic lab=HELD}
-C {lab_wire.sym} 4520 45 0 0 {name=l70 sig_type=std_logic lab=SP3}
-C {lab_wire.sym} 4520 225 0 0 {name=l71 sig_type=std_logic lab=SN3}
-C {lab_pin.sym} 4740 135 2 0 {name=l72 sig_type=std_logic lab=HELD}
+C {lab_pin.sym} 4520 90 2 0 {name=l64 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 4520 180 2 0 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4460 135 0 0 {name=l66 sig_type=std_logic lab=HELD_B}
+C {lab_pin.sym} 4660 90 2 0 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4680 60 2 0 {name=l68 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 4660 150 2 0 {name=l69 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 4680 180 2 0 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4620 60 0 0 {name=l71 sig_type=std_logic lab=HELD}
+C {lab_pin.sym} 4620 180 0 0 {name=l72 sig_type=std_logic lab=HELD}
+C {lab_wire.sym} 4520 45 0 0 {name=l73 sig_type=std_logic lab=SP3}
+C {lab_wire.sym} 4520 225 0 0 {name=l74 sig_type=std_logic lab=SN3}
+C {lab_pin.sym} 4740 135 2 0 {name=l75 sig_type=std_logic lab=HELD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4980 60 0 0 {name=MH1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4980 210 0 0 {name=MH2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
-C {lab_pin.sym} 4940 135 0 0 {name=l73 sig_type=std_logic lab=RST_N}
-C {lab_pin.sym} 5080 135 2 0 {name=l74 sig_type=std_logic lab=RST_B}
+C {lab_pin.sym} 4940 135 0 0 {name=l76 sig_type=std_logic lab=RST_N}
+C {lab_pin.sym} 5080 135 2 0 {name=l77 sig_type=std_logic lab=RST_B}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -20 0 0 {name=ME1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
@@ -239,12 +242,13 @@ as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 180 0 0 {name=ME4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 5500 70 2 0 {name=l75 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 5380 -20 0 0 {name=l76 sig_type=std_logic lab=HELD}
-C {lab_pin.sym} 5380 70 0 0 {name=l77 sig_type=std_logic lab=RST_B}
-C {lab_pin.sym} 5380 180 0 0 {name=l78 sig_type=std_logic lab=HELD}
-C {lab_pin.sym} 5580 180 0 0 {name=l79 sig_type=std_logic lab=RST_B}
-C {lab_pin.sym} 5700 130 2 0 {name=l80 sig_type=std_logic lab=RST_LOGIC_N}
+C {lab_wire.sym} 5420 25 0 0 {name=l78 sig_type=std_logic lab=OUT_M}
+C {lab_pin.sym} 5500 70 2 0 {name=l79 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 5380 -20 0 0 {name=l80 sig_type=std_logic lab=HELD}
+C {lab_pin.sym} 5380 70 0 0 {name=l81 sig_type=std_logic lab=RST_B}
+C {lab_pin.sym} 5380 180 0 0 {name=l82 sig_type=std_logic lab=HELD}
+C {lab_pin.sym} 5580 180 0 0 {name=l83 sig_type=std_logic lab=RST_B}
+C {lab_pin.sym} 5700 130 2 0 {name=l84 sig_type=std_logic lab=RST_LOGIC_N}
 N 220 -30 220 0 {}
 N 220 -100 220 -30 {}
 N 220 30 220 45 {}
@@ -351,7 +355,8 @@ N 2460 80 2460 120 {}
 N 2460 180 2460 360 {}
 N 2780 -50 2780 -20 {}
 N 2780 -100 2780 -50 {}
-N 2780 10 2780 40 {}
+N 2780 10 2780 25 {}
+N 2780 25 2780 40 {}
 N 2780 70 2860 70 {}
 N 2780 100 2780 130 {}
 N 2780 130 2780 150 {}
@@ -364,7 +369,8 @@ N 2980 210 2980 360 {}
 N 2980 130 3060 130 {}
 N 3220 -50 3220 -20 {}
 N 3220 -100 3220 -50 {}
-N 3220 10 3220 40 {}
+N 3220 10 3220 25 {}
+N 3220 25 3220 40 {}
 N 3220 70 3300 70 {}
 N 3220 100 3220 130 {}
 N 3220 130 3220 150 {}
@@ -384,7 +390,8 @@ N 3860 10 3860 40 {}
 N 3660 40 3860 40 {}
 N 3660 40 3660 70 {}
 N 3660 100 3740 100 {}
-N 3660 130 3660 160 {}
+N 3660 130 3660 145 {}
+N 3660 145 3660 160 {}
 N 3660 190 3660 220 {}
 N 3660 220 3660 360 {}
 N 3860 40 3940 40 {}
@@ -435,7 +442,8 @@ N 4940 135 4960 135 {}
 N 5000 135 5080 135 {}
 N 5420 -50 5420 -20 {}
 N 5420 -100 5420 -50 {}
-N 5420 10 5420 40 {}
+N 5420 10 5420 25 {}
+N 5420 25 5420 40 {}
 N 5420 70 5500 70 {}
 N 5420 100 5420 130 {}
 N 5420 130 5420 150 {}

@@ -29,18 +29,18 @@ XCH1 HIGH1 VSS cap_cmim w=6e-6 l=6e-6 m=1
 XMHP2 HIGH2 VSS VIN VIN sg13_lv_pmos w=0.15u l=21u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMHN2 HIGH2 CLK2_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XCH2 HIGH2 VSS cap_cmim w=6e-6 l=6e-6 m=1
-XMA1 net1 LOW1 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMA2 CLEAR_LOW LOW2 net1 VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMA1 CLEAR_LOW_M LOW1 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMA2 CLEAR_LOW LOW2 CLEAR_LOW_M VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMA3 CLEAR_LOW LOW1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMA4 CLEAR_LOW LOW2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMB1 net2 HIGH1 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMB2 CLEAR_HIGH HIGH2 net2 VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMB1 CLEAR_HIGH_M HIGH1 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMB2 CLEAR_HIGH HIGH2 CLEAR_HIGH_M VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMB3 CLEAR_HIGH HIGH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMB4 CLEAR_HIGH HIGH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMD1 LOST CLEAR_LOW VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMD2 LOST CLEAR_HIGH VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMD3 LOST CLEAR_LOW net3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMD4 net3 CLEAR_HIGH VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMD3 LOST CLEAR_LOW LOST_M VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMD4 LOST_M CLEAR_HIGH VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMF1 HELD_B LOST VIN VIN sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF2 HELD_B LOST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XCF HELD_B VSS cap_cmim w=6e-6 l=6e-6 m=1
@@ -52,8 +52,8 @@ XMG5 VSS HELD SP3 VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.174p ad=0.174p p
 XMG6 VIN HELD SN3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMH1 RST_B RST_N VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMH2 RST_B RST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XME1 net4 HELD VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XME2 RST_LOGIC_N RST_B net4 VIN sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XME1 OUT_M HELD VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XME2 RST_LOGIC_N RST_B OUT_M VIN sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XME3 RST_LOGIC_N HELD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XME4 RST_LOGIC_N RST_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 .ends
