@@ -172,7 +172,7 @@ Detection raced a four-cycle dropout
    With 0.15/14 um and 0.15/42 um timer devices the detector fired 80 to 104 ns after the clocks stopped, while a dropout of four cycles leaves a clock low for about 90 ns. At fast, such a dropout could end just as the reset fired and hand the logic a runt reset. The longer devices put detection 101 to 130 ns after the stop at every corner and for each level at which a clock can stop, clear of four cycles and of eight (170 ns).
 
 Runt reset when a dropout ended at the detection time
-   A dropout that ended within about 1 ns of the detection time gave a 0.3 to 0.5 ns runt on RST_LOGIC_N, which could reset some of the logic's flops and not others. The timer node was still crossing the NOR threshold when the returning clock cleared it. The gates' output now empties a hold node, HELD_B, through a 1/0.13 um NMOS, and only a 0.15/6 um PMOS refills its 54 fF MIM once the gates release it. A Schmitt trigger reads HELD_B, so a reset that starts lasts at least the time that HELD_B takes to climb through the trigger's hysteresis. In the clkdet bench, whose returns close in on the detection time to 5 ps, the narrowest pulse is 33.8 ns at tt, 42.9 ns at slow and 28.7 ns at fast, and a long loss holds the reset about 45 ns past the clocks' return. Closer to the boundary the hold's trigger is left near its threshold and resolves late, so the pulse narrows by about 1 ns for each halving of the distance (25.6 ns at 65 fs, 24.3 ns at 4 fs and 22.5 ns within 1 fs of the boundary, runs of the detector alone at fast with the return set to the femtosecond). A pulse under 10 ns would need a return within about 1e-19 s of the boundary, far inside the timer's own thermal noise of about 30 ps (0.28 mV rms on 54 fF against a slope near 10 mV/ns). The sequencer also leaves RUN for its pull whenever it finds pump_en low there, which only a reset that reached part of the flops can cause.
+   A dropout that ended within about 1 ns of the detection time gave a 0.3 to 0.5 ns runt on RST_LOGIC_N, which could reset some of the logic's flops and not others. The timer node was still crossing the NOR threshold when the returning clock cleared it. The gates' output now empties a hold node, HELD_B, through a 1/0.13 um NMOS, and only a 0.15/6 um PMOS refills its 54 fF MIM once the gates release it. A Schmitt trigger reads HELD_B, so a reset that starts lasts at least the time that HELD_B takes to climb through the trigger's hysteresis. In the clkdet bench, whose returns close in on the detection time to 5 ps, the narrowest pulse is 33.8 ns at tt, 42.9 ns at slow and 28.7 ns at fast, and a loss of 8 cycles holds the reset 71 ns past the clocks' return at tt, 71 ns at slow and 64 ns at fast. Closer to the boundary the hold's trigger is left near its threshold and resolves late, so the pulse narrows by about 1 ns for each halving of the distance (25.6 ns at 65 fs, 24.3 ns at 4 fs and 22.5 ns within 1 fs of the boundary, runs of the detector alone at fast with the return set to the femtosecond). A pulse under 10 ns would need a return within about 1e-19 s of the boundary, far inside the timer's own thermal noise of about 30 ps (0.28 mV rms on 54 fF against a slope near 10 mV/ns). The sequencer also leaves RUN for its pull whenever it finds pump_en low there, which only a reset that reached part of the flops can cause.
 
 Clock parked at mid-rail never detected
    With a clock held between 0.45 and 0.75 V, each timer's 0.5/0.13 um clearing device stayed partly on and outran the weak charging device, so no timer ever reached its threshold. Each clock now enters through a Schmitt trigger and an inverter, which give a full-swing level for any parked input, and the timers see only those levels. The triggers first had 0.15/0.5 um stacks to limit the current of a parked clock, but each 100 ps clock edge then kicked the stacks' inner nodes to 1.73 V and -0.38 V at fast, past the lv rating and 0.47 V into their junctions (development run of the detector alone). Minimum 0.15/0.13 um devices keep those nodes within 0.09 V above VIN and 0.13 V below ground at fast, and 0.22 V and 0.26 V at slow (the same run at each corner). A clock parked at mid-rail draws up to 17 uA at tt and 30 uA at fast through its trigger (DC sweeps of the detector alone), for as long as it stays parked.
