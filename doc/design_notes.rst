@@ -233,3 +233,93 @@ Noise bench's gate hold at fast
 
 Low-frequency output noise from a frozen phase
    In the noise bench at tt, VOUT's density was 2.8 uV/rtHz at 1 kHz and the integral from 1 kHz to 1 GHz 82 uV rms, almost all of it below 10 kHz. At slow in phase a, nearly all of the density at 1 kHz is the flicker noise of the hv keeper from GP1 to CLKP1, which in a frozen phase modulates Mp1's gate without limit, into a VOUT node that only the capacitors and the divider hold. In the running pump Msp resets each Mp gate every cycle, and the pump's switched-capacitor output resistance (about 500 ohm) holds VOUT at low frequency, so the integral is an upper bound. It is kept as such, and the bench also prints the integral from 1 MHz up.
+
+Whole run twice the specification's 30 minutes
+   A clean run of CI took 63 minutes, because every deck ran ``.tran 20p``, which without a TMAX caps ngspice's step at 20 ps, 1000 steps a clock period, and the pump fault reran the whole model bench at each corner. Every transient now takes its step from the parameter tran_step, 200 ps, which a run can set (``signoff sim signoff/curb.toml BENCH --at tran_step=20p``), and the model bench's open-circuit output has a short bench of its own (model_open) for the pump fault. The table below compares the two steps in ``signoff sim`` runs of each bench at tt and at its worst corner, on the circuit before the detector and pull-up changes. Each CPU figure is the wall time of one single-thread run while four to six other simulations shared the machine's eight cores, so the ratio means more than the seconds. Beside the figures shown, every other figure that the bench prints (each stress probe, each power and each measured time) agreed within 6 mV, 0.1 ns, 0.1 ohm or 0.04 uW.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 10 48 26
+
+      * - Bench
+        - Corner
+        - Figures at 20 ps, then at 200 ps
+        - CPU at 20 ps, then at 200 ps
+      * - load
+        - tt
+        - ratio 1.9452, 1.9452; ripple 0.4705, 0.4702 mV; input power 0.2444, 0.2442 mW; efficiency 0.4774, 0.4779; lv 1.193, 1.193 V; forward 0.128, 0.1275 V; reverse 2.458, 2.458 V
+        - 400 s, 223 s (both decks)
+      * - load
+        - fast
+        - ratio 1.9471, 1.9471; ripple 0.6959, 0.6957 mV; input power 0.2776, 0.2772 mW; efficiency 0.4419, 0.4424; lv 1.248, 1.248 V; forward 0.1174, 0.1173 V
+        - 177 s, 58 s
+      * - skew, 1 ns late
+        - tt
+        - ratio 1.991, 1.991; lv 1.221, 1.221 V; forward 0.126, 0.126 V
+        - 150 s, 86 s
+      * - skew, 1 ns early and late
+        - fast
+        - ratio 1.9893, 1.9893 (both); lv 1.276, 1.275 V; forward 0.1145, 0.1154 V
+        - 133 s, 70 s
+      * - startup
+        - tt
+        - settling 0.9212, 0.9209 us; lv 1.424, 1.422 V; forward 0.2541, 0.2537 V; droop 45.02, 45.02 mV
+        - 374 s, 145 s
+      * - startup
+        - fast
+        - settling 0.6357, 0.6356 us; lv 1.405, 1.405 V; forward 0.3471, 0.3471 V; droop 40.92, 40.92 mV
+        - 390 s, 132 s
+      * - restart, both phases
+        - tt
+        - lv 1.195, 1.195 V; forward 0.1653, 0.171 V
+        - 189 s, 51 s
+      * - restart, both phases
+        - slow
+        - lv 1.146, 1.147 V; forward 0.2844, 0.2844 V
+        - 158 s, 54 s
+      * - function
+        - tt
+        - ratio 1.9433, 1.9433; lv 1.322, 1.322 V; forward 0.2392, 0.2393 V; droop 23.74, 23.74 mV
+        - 796 s, 220 s
+      * - function
+        - fast
+        - ratio 1.9459, 1.9459; lv 1.385, 1.385 V; forward 0.3344, 0.3343 V; droop 21.83, 21.83 mV
+        - 900 s, 477 s
+      * - testmode, TEST on a settled pump
+        - tt
+        - count error 0.99, 1.00 cycles; PGOOD at TEST 1.200, 1.200 V; lv 1.434, 1.434 V; forward 0.2483, 0.2487 V; droop 23.74, 23.74 mV
+        - 637 s, 257 s
+      * - testmode, TEST on a settled pump
+        - slow
+        - count error 0.132, 0.132 cycles; PGOOD at TEST 1.140, 1.140 V; lv 1.359, 1.359 V; forward 0.3225, 0.3225 V; droop 27.0, 27.0 mV
+        - 906 s, 459 s
+      * - testmode_early
+        - tt
+        - count error 0.986, 0.995 cycles; lv 1.434, 1.434 V; forward 0.2481, 0.2482 V; droop 84.54, 84.54 mV
+        - 961 s, 414 s
+      * - testmode_early
+        - slow
+        - count error 0.123, 0.122 cycles; lv 1.360, 1.360 V; forward 0.3220, 0.3220 V; droop 27.0, 27.0 mV
+        - 1045 s, 546 s
+      * - clockloss, 8 cycles
+        - tt
+        - lv 1.414, 1.413 V; forward 0.2543, 0.2544 V; droop 45.02, 45.02 mV; PGOOD again 2.343, 2.343 us
+        - 682 s, 321 s
+      * - clockloss, 8 cycles
+        - slow
+        - lv 1.340, 1.339 V; forward 0.3209, 0.3209 V; droop 53.18, 53.18 mV; PGOOD again 2.671, 2.671 us
+        - 543 s, 241 s
+      * - model
+        - tt
+        - VOUT error 0.01, 0.01 mV; open ratio 1.9915, 1.9915; ROUT 1118.1, 1118.0 ohm; start delay 0.6215, 0.6211 us; TAU_START 97.4, 97.4 ns; comparator delay 290.3, 290.2 ns; TAU_PULL 114.2, 114.2 ns
+        - 852 s, 453 s
+      * - model
+        - slow
+        - VOUT error 0.02, 0.02 mV; open ratio 1.9913, 1.9913; ROUT 1248.6, 1248.5 ohm; start delay 0.8129, 0.8129 us; TAU_START 106.2, 106.2 ns; comparator delay 385.7, 385.8 ns; TAU_PULL 120.4, 120.4 ns
+        - 474 s, 226 s
+      * - core (curb_core.toml)
+        - tt and slow
+        - ratio 1.9769, 1.9769 and 1.9734, 1.9734
+        - 11 s, 4 s and 15 s, 7 s
+
+   The restart bench's forward bias at tt is the only figure that moved by more than 2 mV, and it grew (0.165 to 0.171 V, on the substrate probes of the parked drivers), so the coarser step errs on the safe side there. The pgood bench is a DC sweep and the noise, detector and pull-up hold benches chose their own steps by the same kind of comparison (100 ps, 100 ps and as their headers give).
