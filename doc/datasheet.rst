@@ -325,7 +325,7 @@ While VIN ramps, PGOOD can pulse high near 0.6 V of VIN, because the comparator 
 
 RST_N low parks the pump at once, whatever the clocks are doing, and the pull-up brings VOUT down to VIN over 50 to 80 ns.
 
-A clock-loss detector watches both input clocks. When either clock stays high or low for 118 to 144 ns (six to seven cycles, in runs of the detector alone at the three corners), it resets the logic as RST_N would: the pump parks and the pull-up turns on at once, without a clock. When the clocks return, the reset releases within half a cycle, and the logic runs its whole sequence from the pull, so the pump never restarts on a half-charged rail. A dropout of four cycles or less passes without a reset. You need not take RST_N low before the clocks stop. A clock that stops at mid-rail instead of high or low is not detected, so drive both clock inputs to a logic level when your clock source is off.
+A clock-loss detector watches both input clocks. When either clock stays high, low or anywhere between (mid-rail included) for 113 to 140 ns after its last edge (six to seven cycles, in the clkdet bench at the three corners), it resets the logic as RST_N would: the pump parks and the pull-up turns on at once, without a clock. The reset is held 64 to 71 ns past the clocks' return, and at least 28 ns even when the clocks return just as it fires, so every flop of the logic sees it. The logic then runs its whole sequence from the pull, so the pump never restarts on a half-charged rail. A dropout of four cycles or less passes without a reset. You need not take RST_N low before the clocks stop. The detector draws 1.6 to 2.0 uA while the clocks run. A clock input parked near mid-rail draws up to 30 uA through the detector's input trigger for as long as it stays there, so drive both clock inputs to a logic level when your clock source is off.
 
 The clock-loss bench of the sign-off run stops both clocks low at 50 uA with RST_N high for 4, 8, 16 and 32 cycles and for 2 us:
 

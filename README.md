@@ -210,7 +210,9 @@ When PULL_EN calls the pull-up, its gate falls through 79 kohm and 0.25 pF, so V
 
 PGOOD rises when VOUT passes about 1.90 V and falls about 15 mV lower. The hysteresis comes from a 4.6 kohm foot under the divider, which an NMOS on PGOOD's inverse shorts while PGOOD is low, so it follows the rhigh ratio over the corners.
 
-The missing-clock detector times each level of each input clock with a weak transistor into a 54 fF MIM, which every running half cycle resets. When either clock stays at either level for 118 to 144 ns (six to seven cycles, in runs of the detector alone at the three corners), the detector pulls the logic's reset low together with RST_N. The logic then parks the pump and turns the pull-up on at once, without a clock. When the clocks return, the reset releases within a half cycle and the logic runs its whole pull and soft start, so the pump never restarts on a half-charged VDRV. A dropout of four cycles passes without a reset.
+The missing-clock detector takes each input clock through a Schmitt trigger and an inverter, so a clock parked anywhere between the rails, mid-rail included, reads as a full-swing level. It times each level of each clock with a weak PMOS into a 54 fF MIM, which every running half cycle resets. When either clock stays at either level for 113 to 140 ns from its last edge (six to seven cycles, in the clkdet bench at the three corners), the detector empties a hold node and pulls the logic's reset low together with RST_N. A weak PMOS refills the hold node only once the clocks run again, and a second Schmitt trigger reads it, so a fired reset lasts at least 28 ns even when the clocks return just as it fires, and 64 to 71 ns past the clocks' return otherwise. The logic then parks the pump and turns the pull-up on at once, without a clock. When the reset releases, the logic runs its whole pull and soft start, so the pump never restarts on a half-charged VDRV. A dropout of four cycles passes without a reset. The detector draws 1.6 to 2.0 uA with the clocks running, and up to 30 uA while a clock is parked at mid-rail.
+
+The sequencer also leaves RUN by itself whenever pump_en is low there, through the same park and pull as a test, so a reset that reached only some of its flops cannot leave the pump disabled.
 
 When the tester raises TEST, the logic drops pump_en, raises pull_en one cycle later, pulls for 64 cycles, and restarts the pump. It counts CLKIN1 cycles from the pump_en edge to the synchronised PGOOD rise, less the two cycles of the synchroniser. Outside a test the sequencer's flops take no clock edge, because the kit's clock gate holds their clock until an armed TEST request.
 
@@ -225,7 +227,31 @@ A count of 255 means that PGOOD never rose, and the pass bit is then low. A part
 
 ## Notes on the figures
 
-The benches simulate the extracted pump core and flying capacitors inside the schematic of the rest of the macro, with estimated wire loads on the nets between blocks. The input power includes the test logic, simulated from its routed netlist on the kit's cell models at the same corner. The load, skew, startup and restart benches start from a converged operating point, with 1 Tohm from every node to ground and the floating pre-charge gates set to their parked or settled values. The function and testmode benches start from every node at 0 V and ramp VIN, as a real power-up does. The load, skew and restart benches drive pump_en and pull_en through 1 kohm from the bench, and the function and testmode benches run the logic through ngspice's d_cosim with kit buffers on its outputs. The benches without the logic hold RST_N high and start the clock-loss detector's timers at 'clock present', and print the detector's lowest output. The clock-loss bench starts from the load bench's settled operating point with the logic's flops set to the running state that power-up leaves (`benches/clockloss/running.sv`, a wrapper that only sets the flops), runs 15 cycles, stops both clocks low for 4, 8, 16 or 32 cycles or 2 us, and runs 3 us after their return.
+The benches simulate the extracted pump core and flying capacitors inside the schematic of the rest of the macro, with estimated wire loads on the nets between blocks. The input power includes the test logic, simulated from its routed netlist on the kit's cell models at the same corner. Every transient steps at 200 ps (the parameter tran_step), which the design notes compare with 20 ps bench by bench.
+
+| Bench | Start | What it runs |
+|---|---|---|
+| load, skew | converged operating point near the settled output, both halves in pre-charge | 50 uA, or the divider alone with CLKIN2 1 ns early and late |
+| startup | converged operating point of the parked pump that the pull leaves | the pull-up's release and the soft start at 50 uA |
+| restart | converged operating point of the running pump | a reset in either half's transfer phase |
+| function | every node at 0 V | VIN ramped with the logic co-simulated, through reset to PGOOD |
+| testmode | converged operating point near the settled output, logic in RUN, PGOOD high | TEST raised after five cycles, the test pull, the restart and the SDO frame |
+| testmode_early | every node at 0 V | power-up, then TEST raised at 2.5 us, while the start-up still runs at tt and slow |
+| clockloss | as testmode | 15 cycles, both clocks stopped low for 4, 8, 16 or 32 cycles or 2 us, then 3 us of restart |
+| clkdet | converged operating point of the detector alone at 'clock present' | each clock alone and both stopped low, high and at mid-rail, dropouts of 4 and 8 cycles, and returns swept across the detection time |
+| noise | a 0.5 us settling run of the load bench's circuit, then one operating point a clock phase | .noise of VOUT about each frozen phase |
+| pgood | DC | sweeps of the divider and comparator up and down, 40 mismatch samples |
+| model, model_open | as load, startup and pgood | the model's block runs, the model in Icarus, and the open-circuit output alone |
+
+The operating points converge with 1 Tohm from every node to ground and the floating pre-charge gates set to their parked or settled values. The load, skew and restart benches drive pump_en and pull_en through 1 kohm from the bench, and the function, testmode and clock-loss benches run the logic through ngspice's d_cosim with kit buffers on its outputs. The testmode and clock-loss benches start the logic's flops in the running state that power-up leaves (`benches/clockloss/running.sv`, a wrapper that only sets the flops). The benches without the logic hold RST_N high, start the clock-loss detector's timers at 'clock present', and print the detector's lowest output.
+
+## Output noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the running pump is an estimate. The noise bench (`benches/noise/run.tcl`) settles the load bench's circuit at 50 uA for 0.5 us, then freezes each clock phase: the input clocks are held at their levels, and the transferring top plate, its Mp gate and the pre-charging Mn gate are held at their levels 5 ns into the phase by bench sources through 1 GH inductors, which are a short at DC and open at every noise frequency. The bench fails unless the plate's hold carries the load and divider current (1.0 to 1.1 times 50 uA), each gate hold at most 2 uA, and VOUT sits within 5 mV of the settling run. It then runs .noise of V(VOUT) from 1 kHz to 1 GHz about each phase and prints the worst phase. The resnoise bench first checks that rppd and rhigh, the only resistor models in the leaves, give 4kT/R at each corner's temperature.
+
+The limits come from the ripple budget. The noise may take a tenth of the 8 mV peak-to-peak ripple allowance, 0.8 mV peak to peak, which leaves 7.2 mV for the ripple (at most 0.70 mV). A gaussian's peak to peak is about 6.6 sigma at 1e-3 a sample, so the integrated noise from 1 kHz to 1 GHz is held to 0.8 mV / 6.6 = 121 uV rms, and each density to that rms spread evenly over the band, 3.8 nV/rtHz. VOUT reaches the amplifier through the photodiode's capacitance, so the bench also prints the current that VOUT drives through each pF of it (i = 2 pi f C v). Its limit is what a 0.8 mV peak-to-peak sine at 100 MHz, the ripple frequency, drives through 1 pF, 178 nA rms, or 5.6 pA/rtHz spread over the band.
+
+A frozen phase has neither the pump's switched-capacitor output resistance (about 500 ohm) nor the refresh of its gates in every cycle, so below about 1 MHz VOUT's node is far higher in impedance than in the running pump. The flicker noise of the hv keeper on each Mp gate then sets the density at 1 kHz, and the integral from 1 kHz is an upper bound. The bench also prints the integral from 1 MHz up, without a row.
 
 ## Real-number model
 
