@@ -36,6 +36,7 @@ module curb_test (
   logic stop;
   logic pass;
   logic active;
+  logic run_upset;
   logic sequencer_clk;
 
   // Synchronise reset release
@@ -67,9 +68,10 @@ module curb_test (
 
   // Gate the sequencer's clock outside a test
   // Its flops hold still in RUN until an armed TEST request, so they take no edge there. A low
-  // pump_en in RUN opens the gate too, because only a reset that reached some flops and not
-  // others leaves that state, and the sequencer must then run its pull.
-  assign active = state != RUN || (test_seen && armed) || !pump_en;
+  // pump_en or a high pull_en in RUN opens the gate too, because only a reset that reached some
+  // flops and not others leaves that state, and the sequencer must then run its pull.
+  assign run_upset = !pump_en || pull_en;
+  assign active = state != RUN || (test_seen && armed) || run_upset;
 
   sg13g2_lgcp_1 sequencer_gate (.CLK(clk), .GATE(active), .GCLK(sequencer_clk));
 
@@ -98,11 +100,14 @@ module curb_test (
       stuck <= 1'b0;
     end else begin
       case (state)
-        // Restart through the pull whenever the pump is found stopped in RUN
+        // Restart through the pull whenever RUN finds the pump stopped or the pull-up on
+        // A test request on the same edge is kept, so that the tester still gets its result.
         RUN:
-          if (!pump_en)
+          if (run_upset) begin
+            pump_en <= 1'b0;
+            testing <= test_seen && armed;
             state <= PARK;
-          else if (test_seen && armed) begin
+          end else if (test_seen && armed) begin
             pump_en <= 1'b0;
             testing <= 1'b1;
             state <= PARK;

@@ -439,6 +439,51 @@ module curb_test_tb;
           "pump left running, with no test result");
     end_case("pump_en cleared alone in RUN");
 
+    // A runt reset that set pull_en alone
+    // The pull-up would then fight the running pump until the next reset.
+    begin_case("pull_en set alone in RUN");
+    repeat (5) @(posedge clk);
+    settle();
+    clear_edges();
+    force dut.pull_en = 1'b1;
+    #1ns;
+    release dut.pull_en;
+    wait_for(PUMP_EN, 1'b0, 4, seen);
+    check(seen, "pump_en falls within 3 cycles");
+    wait_for(PUMP_EN, 1'b1, PULL_CYCLES + 6, seen);
+    check(seen, "pump_en rises again");
+    check(pull_en === 1'b0, "pull_en low once the pump runs again");
+    check(cycles(pull_fall_at, pump_rise_at) == 1, "pump_en rises one cycle after pull_en falls");
+    repeat (PASS_LIMIT) @(posedge clk);
+    #1ns;
+    check(pump_en === 1'b1 && pull_en === 1'b0 && done_edges == 0,
+          "pump left running, with no test result");
+    end_case("pull_en set alone in RUN");
+
+    // A runt reset that cleared pump_en on the edge that saw TEST
+    // The sequencer leaves RUN through the new branch, which must keep the test.
+    begin_case("pump_en cleared as TEST is seen");
+    pgood_mode = RISES;
+    rise_cycles = 45;
+    settle();
+    clear_edges();
+    test = 1'b1;
+    wait (dut.test_seen === 1'b1);
+    #1ns;
+    force dut.pump_en = 1'b0;
+    #1ns;
+    release dut.pump_en;
+    wait_for(DONE, 1'b1, 3 + PULL_CYCLES + 4 + 300, seen);
+    check(seen, "DONE rises, so the test still gives its result");
+    settle();
+    test = 1'b0;
+    wait_for(DONE, 1'b0, 4, seen);
+    check(seen, "DONE falls within 3 cycles of TEST falling");
+    repeat (5) @(posedge clk);
+    #1ns;
+    check(pump_en === 1'b1 && pull_en === 1'b0, "pump running after the test");
+    end_case("pump_en cleared as TEST is seen");
+
     // A fresh TEST edge after reset
     test = 1'b0;
     repeat (5) @(posedge clk);
