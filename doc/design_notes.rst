@@ -106,7 +106,16 @@ Gap between the pull release and the hold
    PULL_EN falls one cycle before pump_en, and the switch opened at once, while PULL_HOLD closed it again only after the soft start had seen pump_en, about 25 ns later at fast. The load discharged Cf in between, which was about 12 mV of the 64 mV droop at slow. PULL_EN now passes a delay stage whose pull-up is a long PMOS in series with the input, so its release is delayed by about 45 ns at fast and longer at slow, and PULL_HOLD has taken over before the switch would open. The turn-on delay of 7 to 8 ns is unchanged. The droop in the startup bench fell to 51.6 mV at slow and 40.8 mV at fast.
 
 Delay node kicked below ground
-   With the long PMOS of the delay stage driven by PULL_EN itself, the falling PULL_EN pulled the delay node 0.53 V below ground through the gate overlap. The long PMOS now has its gate on VSS and sits in series with a short input device, and the node goes 0.26 V below ground at fast through the overlap of the long delay NMOS, as late_b did before (0.22 V).
+   With the long PMOS of the delay stage driven by PULL_EN itself, the falling PULL_EN pulled the delay node 0.53 V below ground through the gate overlap. The long PMOS then got its gate on VSS and a short input device in series, and the node still went 0.26 V below ground at fast through the channel charge of the long delay NMOS, about 1.52 V on the stage's lv devices. The long NMOS (M9) now has its gate on VIN too and sits below a short input NMOS (M24), so both long devices have fixed gates and only the short devices switch. C1 went from 7 to 9 um square to keep both delays, because the old kicks had lengthened them. In development runs of the hold reset deck with the reset moved to 400 ns, the delay node now stays between -4 mV and VIN at fast and slow, against -0.26 V and 0.18 V above VIN before, and the delay stage's release and turn-on delays, taken to the midpoint of pull_late, are 64 and 7.7 ns at fast and 72 and 7.9 ns at slow, against 61 and 6.9 ns and 63 and 5.6 ns before.
+
+Switch opened by a reset during the start-up hold
+   A reset that drops pump_en and raises PULL_EN while PULL_HOLD holds the switch on clears PULL_HOLD at once, while the delayed enable takes the turn-on delay to follow. In between, the NOR released the shifter and the switch gate rose. In a development run of the hold reset bench at fast with that circuit (reset 140 ns after the enable), the gate reached 0.57 V and VPUMP fell 98.8 mV. A PMOS driven by PULL_EN (M23) now sits in series in the NOR's pull-up, so the release waits for PULL_EN to fall, and M26 and M27 hold late_b low while PULL_EN and late are both high, which covers PULL_HOLD falling a little before PULL_EN rises. M25, driven by late, bypasses M23 once the switch has been released, so a reset on a running pump still waits the turn-on delay for both halves to park. The switch gate now stays within 1 mV of ground at the three corners. Either half of the fix holds the switch alone (with M23's gate on VSS the gate still stayed within 1 mV at fast in a development run), so the planted fault on this case disconnects both.
+
+Delay stage's inner node below ground during power-up
+   In the function bench at fast the node between the two PMOS of the delay stage (delay_m) drifted to -2.22 V while VIN ramped through 0.1 to 0.4 V, so the lv span of the pull-up read 2.60 V at 300 ns. The previous circuit showed the same drift (a development run of the first 350 ns). With the input PMOS off and the long PMOS below threshold, the node was the floating drain of the long device, and a development deck of the long PMOS alone with its drain open showed the same drift, to -3.4 V. The input PMOS now sits above the long one, next to VIN, so the middle node is the long device's source and follows the delay node, which the input NMOS holds low while PULL_EN is high. The node now stays between 0 and 0.22 V over the same 350 ns.
+
+VPUMP dip at a reset during the hold (open)
+   With the switch held on, VPUMP still falls 60.8 mV at fast in the hold reset bench, against 1.2 mV at tt and 2.2 mV at slow. Within 4 ns of the reset both plates fall by about 0.1 V while each half's Mp is on (its gate near VDRV, VPUMP at VIN) and its Mn is being boosted on, so VPUMP and both pump nodes follow the plates down faster than the 300 ohm switch can refill them. The pull-up cannot hold this off, so the park order of the pump (each Mp off before its plate falls) is the place for a fix.
 
 Layout of the pump core and flying capacitors
 ---------------------------------------------
@@ -177,6 +186,9 @@ Logic outputs unknown to the operating point
 PGOOD late after the clocks return (open)
    After a clock loss the logic runs its reset synchroniser, its 64-cycle pull and a gap before the soft start, 1.34 us in all, so PGOOD came back 2.34 us after the clocks' return at tt and 2.67 us at slow in the sign-off run, against the 2 us row. Two changes were tried in development runs of the clock-loss bench at slow with 8 missing cycles, and neither is adopted. A 32-cycle pull gave 2.03 us. The same pull with the comparator's bias resistor halved, which doubles its tail current, gave 1.97 us. Both raised the largest forward bias from 0.321 to 0.341 V, because the pump restarts on a less drained VDRV, and both move the test count, so the shorter pull needs a review of VDRV's drain and of the restart's stress first.
 
+Timer nodes pushed past the rails by the clock edges (open)
+   Once every lv device was probed, the detector's node span read 1.77 V at tt and 1.95 V at fast in the load bench, against the 1.32 V settled rating. Each rising clock edge couples through the gate of the 0.15/51 um stuck-high NMOS into HIGH1 or HIGH2, which sit at VIN on 54 fF, and lifts them about 0.55 V above VIN (1.81 V at fast), and each falling edge pulls LOW1 or LOW2 about 0.14 V below ground through the gate of the 0.15/17 um stuck-low PMOS. The timer NMOS then holds about 1.8 V from drain to source, the gate of MB3 the same to its source, and the drain of the VIN-side reset PMOS is forward-biased about 0.55 V into its well. The redesign of the detector has to keep these nodes within the rails, for example with the timer's gate area small against its capacitor or a clamp to VIN.
+
 Schematics
 ----------
 
@@ -215,6 +227,9 @@ Function and test-mode runs too short for the slow corner
 
 Operating point failing in the pre-charged and parked benches
    The load, skew, startup and restart benches started from ngspice's transient fallback, and the startup bench began with P1 at 0.07 V and the Mp gates near VPUMP, a state that the real park never leaves. Two things made the matrix singular. The kit's MIM model puts a 55 mohm resistor in series with each capacitor, which swamps the leakage that alone sets a floating gate such as GN, and some nodes are reached only through off transistors (the pull-up's shifter node and the series nodes of the gate clocks). Setting those nodes with .ic or .nodeset did not help. Each of these benches now ties every node to ground through 1 Tohm (rshunt) and sets only the floating pre-charge gates, so the operating point converges and the remaining nodes are solved. Because a misnamed probe would then read 0 V instead of failing, the measurement tests also look up every probed name in the netlists.
+
+lv stress measured on the pump core only
+   The stress measurement took the twelve terminal pairs of the pump core alone, and the rest of the macro was covered only by the rails and the forward-bias probes. Each other cell with lv devices now has a probe on the span of its nodes (the highest node less the lowest at each instant, its rails and ground included), which bounds every terminal pair of its devices: both gate clock generators, both plate drivers, the soft start, the clock-loss detector and the pull-up's lv stages. The measurement tests check that each span lists exactly the nodes of its cell's lv devices in the netlists, so a node added to a cell fails until it is listed. The seven probes raised the load bench's CPU at tt from 159 to 171 s.
 
 Stress measurements lost in decks with a control block
    Without the save of the measured expressions (pa_00 upward), every stress measurement failed in the decks whose transient runs in a control block. The shared measurements save pa_00 to pa_39, which leaves room for a deck's own expressions.

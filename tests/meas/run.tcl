@@ -64,7 +64,7 @@ foreach deck $cases {
 # The benches tie every node to ground through rshunt, where a misnamed probe would read 0 V
 # instead of failing, so each probed name is also looked up in the netlists.
 proc read_netlists {files} {
-    global nodes instances
+    global nodes instances ports connections lv_nodes
     foreach file $files {
         set handle [open $file r]
         set cell ""
@@ -75,12 +75,18 @@ proc read_netlists {files} {
             if {$first eq ".subckt"} {
                 set cell [lindex $tokens 1]
                 set nodes($cell) [lrange $tokens 2 end]
+                set ports($cell) [lrange $tokens 2 end]
                 set instances($cell) {}
+                set lv_nodes($cell) {}
             } elseif {$first eq ".ends"} {
                 set cell ""
             } elseif {$cell ne "" && [string index $first 0] eq "x"} {
                 lappend nodes($cell) {*}[lrange $tokens 1 end-1]
                 lappend instances($cell) $first [lindex $tokens end]
+                set connections($cell,$first) [lrange $tokens 1 end-1]
+                if {[string match sg13_lv_* [lindex $tokens end]]} {
+                    lappend lv_nodes($cell) {*}[lrange $tokens 1 end-1]
+                }
             } elseif {$cell ne "" && [string match {[crvlbie]} [string index $first 0]]} {
                 lappend nodes($cell) {*}[lrange $tokens 1 2]
             }
@@ -142,6 +148,69 @@ if {[llength $netlists] < 10} {
         check $probe [expr {![resolve $probe $top_nodes]}] "not found, as expected"
     }
     close $handle
+}
+
+# Name a node of the cell below an instance path as the benches probe it
+# A port is followed up to the bench's own node, and the macro's ground is 0.
+proc probe_name {path node top_nodes} {
+    global ports connections instances
+    set cells [list curb_analog]
+    foreach instance [lrange $path 1 end] {
+        set index [lsearch -exact $instances([lindex $cells end]) $instance]
+        lappend cells [lindex $instances([lindex $cells end]) [expr {$index + 1}]]
+    }
+    for {set level [expr {[llength $path] - 1}]} {$level >= 0} {incr level -1} {
+        set index [lsearch -exact $ports([lindex $cells $level]) $node]
+        if {$index < 0} {
+            return [join [concat [lrange $path 0 $level] $node] .]
+        }
+        if {$level == 0} {
+            return [lindex $top_nodes $index]
+        }
+        set node [lindex $connections([lindex $cells [expr {$level - 1}]],[lindex $path $level]) $index]
+    }
+}
+
+# Check that each span probe lists every node of its cell's lv devices and nothing else
+# A node added to a cell and left out of its probe fails here.
+if {[llength $netlists] >= 10} {
+    puts "lv span probes against the netlists"
+    flush stdout
+    set handle [open [file join $root benches curb_stress.meas] r]
+    regsub -all {\n\+} [string tolower [read $handle]] { } stress
+    close $handle
+    set spans {
+        lv_ctrl1 {xdut xpump xctrl1} lv_ctrl2 {xdut xpump xctrl2}
+        lv_drv1 {xdut xpump xdrv1} lv_drv2 {xdut xpump xdrv2}
+        lv_soft {xdut xpump xsoft} lv_clkdet {xdut xclkdet} lv_pullup {xdut xpullup}
+    }
+    foreach {probe path} $spans {
+        if {![regexp "\\.meas tran $probe max par\\('span20\\((\[^']*)\\)'\\)" $stress -> arguments]} {
+            check $probe 0 "has no span20 probe"
+            continue
+        }
+        set listed {}
+        foreach argument [split $arguments ,] {
+            set argument [string trim $argument]
+            regexp {^v\(([a-z0-9_.]+)\)$} $argument -> argument
+            lappend listed $argument
+        }
+        set cell curb_analog
+        foreach instance [lrange $path 1 end] {
+            set cell [lindex $instances($cell) [expr {[lsearch -exact $instances($cell) $instance] + 1}]]
+        }
+        set wanted {}
+        foreach node [lsort -unique $lv_nodes($cell)] {
+            set name [probe_name $path $node $top_nodes]
+            if {$name ni $wanted} {
+                lappend wanted $name
+            }
+        }
+        set missing [lmap name $wanted {expr {$name in $listed ? [continue] : $name}}]
+        set extra [lmap name [lsort -unique $listed] {expr {$name in $wanted || $name eq "0" ? [continue] : $name}}]
+        check $probe [expr {[llength $listed] == 20 && ![llength $missing] && ![llength $extra]}] \
+            "lists the [llength $wanted] lv nodes of $cell (missing: [join $missing], extra: [join $extra])"
+    }
 }
 
 finish

@@ -1,6 +1,8 @@
-Forward bias with the soft start's HOLDM probe missing from the netlist
+Forward bias and lv stress with the soft start's HOLDM probe missing from the netlist
 * expect-fail max_fwd_v
 * expect-fail max_rev_v
+* expect-fail lv_soft
+* expect-fail max_lv_v
 
 * Every probed node but HOLDM, at its quiet level
 .param stress_from=0 stress_to=1u
@@ -61,6 +63,33 @@ vq_enb xdut.xpump.xsoft.enb 0 0.6
 vq_parkm xdut.xpump.xsoft.parkm 0 0.6
 vq_gr xdut.xpump.xsoft.gr 0 0.6
 vq_dr xdut.xpump.xsoft.dr 0 0.6
+
+* clock and tester inputs, the pull-up nodes that only the lv probes read, 0.6 V inside both rails
+vq_pull_en pull_en 0 0.6
+vq_clkin1 clkin1 0 0.6
+vq_clkin2 clkin2 0 0.6
+vq_rst_n rst_n 0 0.6
+vq_rst_logic_n rst_logic_n 0 0.6
+vq_gateb1 xdut.xpump.xctrl1.gateb 0 0.6
+vq_gateb2 xdut.xpump.xctrl2.gateb 0 0.6
+vq_delay_n xdut.xpullup.delay_n 0 0.6
+vq_late_m xdut.xpullup.late_m 0 0.6
+vq_late_n xdut.xpullup.late_n 0 0.6
+vq_late_s xdut.xpullup.late_s 0 0.6
+
+* clock-loss detector, 0.6 V inside both rails
+vq_low1 xdut.xclkdet.low1 0 0.6
+vq_low2 xdut.xclkdet.low2 0 0.6
+vq_high1 xdut.xclkdet.high1 0 0.6
+vq_high2 xdut.xclkdet.high2 0 0.6
+vq_net1 xdut.xclkdet.net1 0 0.6
+vq_clear_low xdut.xclkdet.clear_low 0 0.6
+vq_stuck_high xdut.xclkdet.stuck_high 0 0.6
+vq_net2 xdut.xclkdet.net2 0 0.6
+vq_clear_high xdut.xclkdet.clear_high 0 0.6
+vq_reset_b xdut.xclkdet.reset_b 0 0.6
+vq_net3 xdut.xclkdet.net3 0 0.6
+vq_net4 xdut.xclkdet.net4 0 0.6
 
 
 .tran 1n 1u

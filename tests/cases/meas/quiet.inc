@@ -62,6 +62,33 @@ vq_holdm xdut.xpump.xsoft.holdm inj_holdm 0.6
 vq_gr xdut.xpump.xsoft.gr inj_gr 0.6
 vq_dr xdut.xpump.xsoft.dr inj_dr 0.6
 
+* clock and tester inputs, the pull-up nodes that only the lv probes read, 0.6 V inside both rails
+vq_pull_en pull_en inj_pull_en 0.6
+vq_clkin1 clkin1 inj_clkin1 0.6
+vq_clkin2 clkin2 inj_clkin2 0.6
+vq_rst_n rst_n inj_rst_n 0.6
+vq_rst_logic_n rst_logic_n inj_rst_logic_n 0.6
+vq_gateb1 xdut.xpump.xctrl1.gateb inj_gateb1 0.6
+vq_gateb2 xdut.xpump.xctrl2.gateb inj_gateb2 0.6
+vq_delay_n xdut.xpullup.delay_n inj_delay_n 0.6
+vq_late_m xdut.xpullup.late_m inj_late_m 0.6
+vq_late_n xdut.xpullup.late_n inj_late_n 0.6
+vq_late_s xdut.xpullup.late_s inj_late_s 0.6
+
+* clock-loss detector, 0.6 V inside both rails
+vq_low1 xdut.xclkdet.low1 inj_low1 0.6
+vq_low2 xdut.xclkdet.low2 inj_low2 0.6
+vq_high1 xdut.xclkdet.high1 inj_high1 0.6
+vq_high2 xdut.xclkdet.high2 inj_high2 0.6
+vq_net1 xdut.xclkdet.net1 inj_net1 0.6
+vq_clear_low xdut.xclkdet.clear_low inj_clear_low 0.6
+vq_stuck_high xdut.xclkdet.stuck_high inj_stuck_high 0.6
+vq_net2 xdut.xclkdet.net2 inj_net2 0.6
+vq_clear_high xdut.xclkdet.clear_high inj_clear_high 0.6
+vq_reset_b xdut.xclkdet.reset_b inj_reset_b 0.6
+vq_net3 xdut.xclkdet.net3 inj_net3 0.6
+vq_net4 xdut.xclkdet.net4 inj_net4 0.6
+
 * Tie every injection node to ground, so that an undriven one adds nothing
 rtie_vin inj_vin 0 1k
 rtie_vout inj_vout 0 1k
@@ -111,6 +138,29 @@ rtie_parkm inj_parkm 0 1k
 rtie_holdm inj_holdm 0 1k
 rtie_gr inj_gr 0 1k
 rtie_dr inj_dr 0 1k
+rtie_pull_en inj_pull_en 0 1k
+rtie_clkin1 inj_clkin1 0 1k
+rtie_clkin2 inj_clkin2 0 1k
+rtie_rst_n inj_rst_n 0 1k
+rtie_rst_logic_n inj_rst_logic_n 0 1k
+rtie_gateb1 inj_gateb1 0 1k
+rtie_gateb2 inj_gateb2 0 1k
+rtie_delay_n inj_delay_n 0 1k
+rtie_late_m inj_late_m 0 1k
+rtie_late_n inj_late_n 0 1k
+rtie_late_s inj_late_s 0 1k
+rtie_low1 inj_low1 0 1k
+rtie_low2 inj_low2 0 1k
+rtie_high1 inj_high1 0 1k
+rtie_high2 inj_high2 0 1k
+rtie_net1 inj_net1 0 1k
+rtie_clear_low inj_clear_low 0 1k
+rtie_stuck_high inj_stuck_high 0 1k
+rtie_net2 inj_net2 0 1k
+rtie_clear_high inj_clear_high 0 1k
+rtie_reset_b inj_reset_b 0 1k
+rtie_net3 inj_net3 0 1k
+rtie_net4 inj_net4 0 1k
 
 .tran 1n 1u
 .include ../../../benches/curb_stress.meas
