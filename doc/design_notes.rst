@@ -111,8 +111,8 @@ Delay node kicked below ground
 Switch opened by a reset during the start-up hold
    A reset that drops pump_en and raises PULL_EN while PULL_HOLD holds the switch on clears PULL_HOLD at once, while the delayed enable takes the turn-on delay to follow. In between, the NOR released the shifter and the switch gate rose. In a development run of the hold reset bench at fast with that circuit (reset 140 ns after the enable), the gate reached 0.57 V and VPUMP fell 98.8 mV. A PMOS driven by PULL_EN (M23) now sits in series in the NOR's pull-up, so the release waits for PULL_EN to fall, and M26 and M27 hold late_b low while PULL_EN and late are both high, which covers PULL_HOLD falling a little before PULL_EN rises. M25, driven by late, bypasses M23 once the switch has been released, so a reset on a running pump still waits the turn-on delay for both halves to park. The switch gate now stays within 1 mV of ground at the three corners. Either half of the fix holds the switch alone (with M23's gate on VSS the gate still stayed within 1 mV at fast in a development run), so the planted fault on this case disconnects both.
 
-Delay stage's inner node below ground during power-up
-   In the function bench at fast the node between the two PMOS of the delay stage (delay_m) drifted to -2.22 V while VIN ramped through 0.1 to 0.4 V, so the lv span of the pull-up read 2.60 V at 300 ns. The previous circuit showed the same drift (a development run of the first 350 ns). With the input PMOS off and the long PMOS below threshold, the node was the floating drain of the long device, and a development deck of the long PMOS alone with its drain open showed the same drift, to -3.4 V. The input PMOS now sits above the long one, next to VIN, so the middle node is the long device's source and follows the delay node, which the input NMOS holds low while PULL_EN is high. The node now stays between 0 and 0.22 V over the same 350 ns.
+Delay stage's inner node below ground during power-up (open)
+   In the function bench at fast the node between the two PMOS of the delay stage (delay_m) drifts to -2.22 V while VIN ramps through 0.1 to 0.4 V, so the lv span of the pull-up reads 2.60 V at 300 ns. The previous circuit shows the same drift (a development run of the first 350 ns). With the input PMOS off and the long PMOS below threshold, the node is the floating drain of the long device, and a development deck of the long PMOS alone with its drain open drifts the same way, to -3.4 V, although every terminal around it sits at or above ground, so the drift looks like the model's charge on a floating node rather than a real current. Moving the input PMOS next to VIN held the node between 0 and 0.22 V, but the long PMOS then formed its channel at each release and pulled the delay node 0.25 V below ground (startup bench at fast), so that order is not used.
 
 VPUMP dip at a reset during the hold (open)
    With the switch held on, VPUMP still falls 60.8 mV at fast in the hold reset bench, against 1.2 mV at tt and 2.2 mV at slow. Within 4 ns of the reset both plates fall by about 0.1 V while each half's Mp is on (its gate near VDRV, VPUMP at VIN) and its Mn is being boosted on, so VPUMP and both pump nodes follow the plates down faster than the 300 ohm switch can refill them. The pull-up cannot hold this off, so the park order of the pump (each Mp off before its plate falls) is the place for a fix.
@@ -229,7 +229,7 @@ Operating point failing in the pre-charged and parked benches
    The load, skew, startup and restart benches started from ngspice's transient fallback, and the startup bench began with P1 at 0.07 V and the Mp gates near VPUMP, a state that the real park never leaves. Two things made the matrix singular. The kit's MIM model puts a 55 mohm resistor in series with each capacitor, which swamps the leakage that alone sets a floating gate such as GN, and some nodes are reached only through off transistors (the pull-up's shifter node and the series nodes of the gate clocks). Setting those nodes with .ic or .nodeset did not help. Each of these benches now ties every node to ground through 1 Tohm (rshunt) and sets only the floating pre-charge gates, so the operating point converges and the remaining nodes are solved. Because a misnamed probe would then read 0 V instead of failing, the measurement tests also look up every probed name in the netlists.
 
 lv stress measured on the pump core only
-   The stress measurement took the twelve terminal pairs of the pump core alone, and the rest of the macro was covered only by the rails and the forward-bias probes. Each other cell with lv devices now has a probe on the span of its nodes (the highest node less the lowest at each instant, its rails and ground included), which bounds every terminal pair of its devices: both gate clock generators, both plate drivers, the soft start, the clock-loss detector and the pull-up's lv stages. The measurement tests check that each span lists exactly the nodes of its cell's lv devices in the netlists, so a node added to a cell fails until it is listed. The seven probes raised the load bench's CPU at tt from 159 to 171 s.
+   The stress measurement took the twelve terminal pairs of the pump core alone, and the rest of the macro was covered only by the rails and the forward-bias probes. Each other cell with lv devices now has a probe on the span of its nodes (the highest node less the lowest at each instant, its rails and ground included), which bounds every terminal pair of its devices: both gate clock generators, both plate drivers, the soft start, the clock-loss detector and the pull-up's lv stages. The measurement tests check that each span lists exactly the nodes of its cell's lv devices in the netlists, so a node added to a cell fails until it is listed. The seven probes raised the load bench's CPU at tt from 159 s to 164 and 171 s in two runs.
 
 Stress measurements lost in decks with a control block
    Without the save of the measured expressions (pa_00 upward), every stress measurement failed in the decks whose transient runs in a control block. The shared measurements save pa_00 to pa_39, which leaves room for a deck's own expressions.

@@ -38,10 +38,10 @@ as=1.16p ad=1.16p ps=8.58u pd=8.58u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 60 0 1 {name=M7 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=1.16p ad=1.16p ps=8.58u pd=8.58u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -170 0 0 {name=M18 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M18 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -170 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 190 0 0 {name=M9 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -138,10 +138,11 @@ N 668 -170 668 -125 {}
 N 668 -125 698 -125 {}
 C {lab_pin.sym} 698 -125 2 0 {name=l2 sig_type=std_logic lab=VIN}
 N 0 -120 100 -120 {}
+N 100 -170 100 -120 {}
 N 100 -120 100 60 {}
-C {lab_pin.sym} 180 -170 0 0 {name=l46 sig_type=std_logic lab=VSS}
+N 100 -170 180 -170 {}
 N 100 60 180 60 {}
-C {lab_pin.sym} 180 -300 0 0 {name=l3 sig_type=std_logic lab=PULL_EN}
+C {lab_pin.sym} 180 -300 0 0 {name=l3 sig_type=std_logic lab=VSS}
 N 220 -270 220 -200 {}
 C {lab_wire.sym} 220 -235 0 0 {name=l4 sig_type=std_logic lab=delay_m}
 N 220 -140 220 -20 {}
@@ -290,10 +291,8 @@ T {series current limit, sets
 the release delay with C1,
 64 to 72 ns, so that PULL_HOLD
 takes over before the switch
-opens at pump_en} 230 -108 0 0 0.2 0.2 {}
-T {input, above the long device so
-that their middle node is never
-left floating below ground} 230 -385 0 0 0.2 0.2 {}
+opens at pump_en} 230 -385 0 0 0.2 0.2 {}
+T {input} 230 -200 0 0 0.2 0.2 {}
 T {short input, so that its channel
 charge barely kicks delay below
 ground as PULL_EN falls} 230 118 0 0 0.2 0.2 {}

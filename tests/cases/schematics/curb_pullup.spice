@@ -12,8 +12,8 @@ XM4 latch hold VPUMP well sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p p
 XM5 hold latch VPUMP well sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM6 latch late VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XM7 hold late_b VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM18 delay VSS delay_m VIN sg13_lv_pmos w=0.5u l=20u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM22 delay_m PULL_EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM18 delay_m VSS VIN VIN sg13_lv_pmos w=0.5u l=20u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM22 delay PULL_EN delay_m VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XM9 delay_n VIN VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XC1 delay VSS cap_cmim w=9u l=9u m=1
 XM19 pull_late delay VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
