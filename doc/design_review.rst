@@ -273,3 +273,33 @@ The hysteresis, the gentle restart and the clock-loss park each changed the arch
      - low
      - The notes give the measured ranges.
      - Rows restart_fwd and startup_droop.
+
+Review of the frozen circuit
+----------------------------
+
+The frozen circuit was read against the specification and measured on a clean clone: its sign-off run, its benches' CPU time, one bench at three time steps, and runs of cases that CI did not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A clean run of CI took 63 minutes, about twice the specification's 30, because every deck capped ngspice's step at 20 ps and the pump fault reran the whole model bench at each corner. The drawn leaves would take it near the 120-minute limit.
+     - high
+     - Every transient steps at 200 ps, chosen from side-by-side runs of each bench at tt and its worst corner (design notes, benches). The pump fault's row reads the model's open-circuit output from a short bench of its own (model_open). The longest benches start first, and the tests and the drawn core's sign-off run beside the main sign-off. The clock-loss cases already started from the settled operating point; each still simulates the restart after the clocks return, because its rows measure it. No row, corner, sample or at-value was dropped.
+     - The CI run recorded in the README, and the step table in the design notes.
+   * - The clock-loss detector's stuck-high timers and the gate that joins them ran in no CI bench, because the clock-loss bench stopped both clocks low.
+     - medium
+     - The clkdet bench stops each clock alone and both, low, high and at mid-rail, and a planted fault ties the clearing device of CLKIN2's stuck-high timer to CLKIN1. The clock-loss bench also stops both clocks high and CLKIN2 alone low with the pump running.
+     - Row clkdet_detect, which catches tests/faults/clkdet_high_timer.patch, and rows clockloss_levels_fwd, _lv, _droop and _parked.
+   * - No run gave VOUT's noise, which reaches the amplifier's input through the photodiode's capacitance beside the ripple.
+     - medium
+     - The noise bench runs .noise of VOUT about each frozen clock phase of the settled pump at 50 uA, and the resnoise bench checks rppd and rhigh against 4kT/R first. The README derives the limits from the ripple budget and the datasheet gives the table as an estimate.
+     - Rows noise_vout_1mhz, _10mhz, _100mhz and _rms, noise_inject_10mhz, _100mhz and _rms, noise_rppd_thermal and noise_rhigh_thermal.
+   * - The test-mode bench raised TEST while the power-up start-up still ran at tt and slow, so the production entry (TEST on a settled pump with PGOOD high) ran at fast only.
+     - medium
+     - The testmode bench starts from the settled operating point with the logic in RUN and PGOOD high, checks PGOOD at the TEST edge, and reads the count, pass and stuck bits. The early entry stays as the testmode_early bench, since a tester may raise TEST at any time. The 0.32 V of forward bias at slow shows in both entries, so it comes from the restart after the test pull and not from the early entry alone.
+     - Rows test_count, testmode_pgood_at_test, testmode_pass, testmode_stuck, testmode_lv, testmode_fwd and testmode_droop, and the testmode_early rows.

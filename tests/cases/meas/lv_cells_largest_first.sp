@@ -6,11 +6,10 @@ lv stress spans of the cells, one cell at a time, each smaller than the last
 * expect lv_ctrl1 1.25
 * expect lv_drv1 1.15
 * expect lv_drv2 1.10
-* expect lv_cells 1.75
+* expect lv_cells_v 1.75
 * expect lv_half1 0.60
 * expect lv_half2 1.05
-* expect lv_core 1.05
-* expect max_lv_v 1.75
+* expect max_lv_v 1.05
 
 .include quiet.inc
 

@@ -6,9 +6,8 @@ lv stress spans of the cells, one cell at a time, each larger than the last
 * expect lv_pullup 1.60
 * expect lv_soft 1.65
 * expect lv_clkdet 1.70
-* expect lv_cells 1.70
-* expect lv_core 0.60
-* expect max_lv_v 1.70
+* expect lv_cells_v 1.70
+* expect max_lv_v 0.60
 
 .include quiet.inc
 

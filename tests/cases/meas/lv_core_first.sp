@@ -5,9 +5,8 @@ lv stress in the pump core, the lower half first and the larger upper half secon
 * expect lv_gn1_vin 1.75
 * expect lv_gn1_p1 1.25
 * expect lv_half1 1.75
-* expect lv_core 1.75
-* expect lv_cells 1.20
 * expect max_lv_v 1.75
+* expect lv_cells_v 1.20
 
 .include quiet.inc
 

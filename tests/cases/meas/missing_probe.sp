@@ -2,7 +2,7 @@ Forward bias and lv stress with the soft start's HOLDM probe missing from the ne
 * expect-fail max_fwd_v
 * expect-fail max_rev_v
 * expect-fail lv_soft
-* expect-fail max_lv_v
+* expect-fail lv_cells_v
 
 * Every probed node but HOLDM, at its quiet level
 .param stress_from=0 stress_to=1u
