@@ -180,6 +180,65 @@ Clock parked at mid-rail never detected
 Timers moved with the clock's gate charge
    The weak timer devices' long gates switched with the clock. Behind the Schmitt inputs that charge would come from VIN through the restoring inverters, so the gates are now tied to the rails and each weak device stays on, drawing a little current while the clock clears its timer. Detection then fell to 93 to 105 ns, and with an always-on NMOS for the stuck-high timers it spread from 79 ns at slow to 117 ns at fast (development runs of the detector alone). All four timers are now the stuck-low kind, a 0.15/21 um PMOS into a 54 fF MIM, and the stuck-high pair is cleared by the inverted clock. Detection from a clock's last edge reads 113 to 140 ns over the corners, each clock alone and both, low, high and at mid-rail, against 90 ns for a four-cycle dropout and 170 ns for eight, and the detector draws 1.6 to 2.0 uA with the clocks running (clkdet bench).
 
+Detection followed temperature
+   The always-on 0.15/21 um PMOS charged its timer at a rate set by its own mobility and threshold. The locked corners pair ff with 105 C and ss with -40 C, where the two effects cancel, but in the clkdet bench with the temperature and supply set by ``signoff sim --at``, ff at -40 C and 1.26 V fired 76 to 83 ns after the last edge, so a four-cycle dropout reset the logic, and ss at 105 C and 1.14 V took 222 to 245 ns, so an eight-cycle dropout went unseen. The timers now take their current from a resistor. A 920 kohm rppd resistor loads a PMOS diode (MR, four fingers of 0.5/2 um), so that I = (VIN - Vsg)/R, and each timer PMOS is one finger of MR, which charges a 3.5 x 3.5 um MIM with I/4. A 0.5/2 um PMOS reads each timer. It matches MR, so it turns off when the timer has climbed VIN - Vsg, the voltage across the resistor, and the time to trip is close to 4RC whatever VIN, the process and the temperature. What is left is the spread of rppd (234 to 286 ohm per square, 170 ppm/K) and of the MIM (0.9 to 1.1 of typical). rhigh was not used, because its -2300 ppm/K and its 1020 to 1700 ohm corners alone would spread the delay 2.3 to 1. The resistor is 3,540 squares, 1.79 mm of 0.5 um poly, about 1,200 um2 when meandered at the minimum poly pitch of 0.68 um (an estimate from the kit's rules, not a drawing).
+
+   The table gives the clkdet bench on the schematic (``signoff sim`` at each corner, with ``--at temp=`` and ``--at vdd=`` for the others, which keep their corner's resistor and MIM models). Detection covers each clock alone and both, stopped low, high and at mid-rail. At every case a four-cycle dropout left RST_LOGIC_N above 0.99 VIN and an eight-cycle dropout pulled it below 0.01 VIN.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 24 20 22
+
+      * - Process, temperature, VIN
+        - Detection (ns)
+        - Narrowest pulse (ns)
+        - Supply, clocks running (uA)
+      * - tt, 27 C, 1.20 V
+        - 136.2 to 136.7
+        - 32.2
+        - 3.25
+      * - ss, -40 C, 1.14 V (slow)
+        - 143.3 to 144.1
+        - 38.1
+        - 2.51
+      * - ff, 105 C, 1.26 V (fast)
+        - 117.1 to 117.3
+        - 25.9
+        - 4.20
+      * - ff, -40 C, 1.26 V
+        - 114.1 to 114.5
+        - 17.4
+        - 4.00
+      * - ff, -40 C, 1.14 V
+        - 115.7 to 116.2
+        - 21.8
+        - 3.45
+      * - ff, 105 C, 1.14 V
+        - 118.3 to 118.7
+        - 28.3
+        - 3.67
+      * - tt, -40 C, 1.20 V
+        - 134.9 to 135.4
+        - 30.0
+        - 3.20
+      * - ss, 105 C, 1.26 V
+        - 142.8 to 143.2
+        - 39.0
+        - 3.13
+      * - ss, 105 C, 1.14 V
+        - 145.2 to 145.8
+        - 44.0
+        - 2.71
+
+Stacked timer comparators never fired
+   The first resistor-defined detector read each pair of timers with two 0.5/2 um PMOS in series. At tt, with clock 1 stopped low and clock 2 running, the comparator output was still at 0.75 V 190 ns after the stop, and RST_LOGIC_N never fell within the 320 ns run (development run of the clkdet bench). The sink had to discharge the channel of the lower PMOS, which the running timer held on, so the output slewed at 8 mV/ns. Each timer now has its own comparator, a read PMOS over a 0.5/1 um NMOS sink at half a timer's current, and a four-input NAND gives LOST.
+
+Timer mirrors 1 um long
+   With 0.5/1 um mirror and read devices and sinks at a quarter of a timer's current, ss at 105 C and 1.14 V took up to 153.7 ns against 115.5 ns at ff, -40 C and 1.26 V (development runs of the clkdet bench), a ratio of 1.33 where the resistor and the MIM account for 1.25. Each read PMOS tripped at a quarter of MR's current density, so the timer had to climb about nkT/q ln 4 past VIN - Vsg before it tripped, and that offset grows with temperature. The short timer PMOS also gave more current early in each ramp, while its drain still sees most of VIN. The devices are now 0.5/2 um and each sink carries half a timer's current, which brought the ratio to 1.29.
+
+Detector current at fast with 4.5 um MIMs
+   With 4.5 x 4.5 um MIMs and a 685 kohm resistor, the detector drew 4.99 uA at ff, -40 C and 1.26 V against the 5 uA row (development run of the clkdet bench). The current scales with the timer capacitance, and the resistor with its inverse, so 3.5 x 3.5 um MIMs and 920 kohm keep the same detection time and bring the current to 4.2 uA at fast.
+
 Logic outputs unknown to the operating point
    The clock-loss bench starts from a settled pump with the logic's flops set to the running state, but the operating point sees the co-simulated logic's outputs as unknown, so pump_en sat at 0.52 V. VDRV started from 70 mV, the soft start ran again with the pull-up holding VPUMP, and VOUT fell to 1.16 V before the clocks stopped. The bench now sets the logic's output nodes with .ic, as it does the floating pre-charge gates.
 

@@ -1,5 +1,5 @@
 * CURB clock-loss detector bench: each clock stopped at each level, dropouts, and returns across detection
-* CPU: about 71 to 77 s a corner, one ngspice thread, 25 to 30 runs of 0.3 to 0.45 us at a 100 ps step
+* CPU: about 85 s at tt, one ngspice thread, 26 or 27 runs of 0.3 to 0.45 us at a 100 ps step
 * Each run starts from a converged operating point at 'clock present'.
 
 * Clock k runs n_k cycles, then parks at lev_k times VIN from its last fall plus park_k, and

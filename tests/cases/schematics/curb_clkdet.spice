@@ -1,4 +1,4 @@
-* Netlist of curb_clkdet with Schmitt inputs and the held reset
+* Netlist of curb_clkdet with Schmitt inputs, resistor-defined timers and the held reset
 .subckt curb_clkdet CLKIN1 CLKIN2 RST_N RST_LOGIC_N VIN VSS
 *.PININFO CLKIN1:I CLKIN2:I RST_N:I RST_LOGIC_N:O VIN:B VSS:B
 XMS11 SP1 CLKIN1 VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
@@ -17,30 +17,38 @@ XMS25 VSS CLK2_B SP2 VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0
 XMS26 VIN CLK2_B SN2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMS27 CLK2 CLK2_B VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMS28 CLK2 CLK2_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMLP1 LOW1 VSS VIN VIN sg13_lv_pmos w=0.15u l=21u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMR VBP VBP VIN VIN sg13_lv_pmos w=2u l=2u ng=4 m=1 as=0.435p ad=0.29p ps=3.74u pd=1.16u
+XRREF VBP VSS VSS rppd w=0.5e-6 l=1790e-6 m=1 b=0
+XMBP VBN VBP VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMBN VBN VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=2 m=1 as=0.29p ad=0.145p ps=3.16u pd=0.58u
+XMLP1 LOW1 VBP VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMLN1 LOW1 CLK1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XCL1 LOW1 VSS cap_cmim w=6e-6 l=6e-6 m=1
-XMLP2 LOW2 VSS VIN VIN sg13_lv_pmos w=0.15u l=21u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XCL1 LOW1 VSS cap_cmim w=3.5e-6 l=3.5e-6 m=1
+XMLR1 OK_LOW1 LOW1 VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMLS1 OK_LOW1 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMLP2 LOW2 VBP VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMLN2 LOW2 CLK2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XCL2 LOW2 VSS cap_cmim w=6e-6 l=6e-6 m=1
-XMHP1 HIGH1 VSS VIN VIN sg13_lv_pmos w=0.15u l=21u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XCL2 LOW2 VSS cap_cmim w=3.5e-6 l=3.5e-6 m=1
+XMLR2 OK_LOW2 LOW2 VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMLS2 OK_LOW2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMHP1 HIGH1 VBP VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMHN1 HIGH1 CLK1_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XCH1 HIGH1 VSS cap_cmim w=6e-6 l=6e-6 m=1
-XMHP2 HIGH2 VSS VIN VIN sg13_lv_pmos w=0.15u l=21u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XCH1 HIGH1 VSS cap_cmim w=3.5e-6 l=3.5e-6 m=1
+XMHR1 OK_HIGH1 HIGH1 VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMHS1 OK_HIGH1 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMHP2 HIGH2 VBP VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMHN2 HIGH2 CLK2_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XCH2 HIGH2 VSS cap_cmim w=6e-6 l=6e-6 m=1
-XMA1 CLEAR_LOW_M LOW1 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMA2 CLEAR_LOW LOW2 CLEAR_LOW_M VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMA3 CLEAR_LOW LOW1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMA4 CLEAR_LOW LOW2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMB1 CLEAR_HIGH_M HIGH1 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMB2 CLEAR_HIGH HIGH2 CLEAR_HIGH_M VIN sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMB3 CLEAR_HIGH HIGH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMB4 CLEAR_HIGH HIGH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMD1 LOST CLEAR_LOW VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMD2 LOST CLEAR_HIGH VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMD3 LOST CLEAR_LOW LOST_M VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMD4 LOST_M CLEAR_HIGH VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XCH2 HIGH2 VSS cap_cmim w=3.5e-6 l=3.5e-6 m=1
+XMHR2 OK_HIGH2 HIGH2 VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMHS2 OK_HIGH2 VBN VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMD1 LOST OK_LOW1 VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMD2 LOST OK_LOW2 VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMD3 LOST OK_HIGH1 VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMD4 LOST OK_HIGH2 VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMD5 LOST OK_LOW1 net1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMD6 net1 OK_LOW2 net2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMD7 net2 OK_HIGH1 net3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMD8 net3 OK_HIGH2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMF1 HELD_B LOST VIN VIN sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMF2 HELD_B LOST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XCF HELD_B VSS cap_cmim w=6e-6 l=6e-6 m=1
