@@ -180,20 +180,32 @@ if {[llength $netlists] >= 10} {
     regsub -all {\n\+} [string tolower [read $handle]] { } stress
     close $handle
     set spans {
-        lv_ctrl1 {xdut xpump xctrl1} lv_ctrl2 {xdut xpump xctrl2}
-        lv_drv1 {xdut xpump xdrv1} lv_drv2 {xdut xpump xdrv2}
-        lv_soft {xdut xpump xsoft} lv_clkdet {xdut xclkdet} lv_pullup {xdut xpullup}
+        {xdut xpump xctrl1} {lv_ctrl1} {xdut xpump xctrl2} {lv_ctrl2}
+        {xdut xpump xdrv1} {lv_drv1} {xdut xpump xdrv2} {lv_drv2}
+        {xdut xpump xsoft} {lv_soft} {xdut xpullup} {lv_pullup}
+        {xdut xclkdet} {lv_clkdet_in1p lv_clkdet_in1n lv_clkdet_in2p lv_clkdet_in2n
+            lv_clkdet_timers lv_clkdet_gates lv_clkdet_holdp lv_clkdet_holdn}
     }
-    foreach {probe path} $spans {
-        if {![regexp "\\.meas tran $probe max par\\('span20\\((\[^']*)\\)'\\)" $stress -> arguments]} {
-            check $probe 0 "has no span20 probe"
-            continue
-        }
+    foreach {path probes} $spans {
         set listed {}
-        foreach argument [split $arguments ,] {
-            set argument [string trim $argument]
-            regexp {^v\(([a-z0-9_.]+)\)$} $argument -> argument
-            lappend listed $argument
+        set complete 1
+        foreach probe $probes {
+            if {![regexp "\\.meas tran $probe max par\\('span20\\((\[^']*)\\)'\\)" $stress -> arguments]} {
+                check $probe 0 "has no span20 probe"
+                set complete 0
+                continue
+            }
+            set count 0
+            foreach argument [split $arguments ,] {
+                set argument [string trim $argument]
+                regexp {^v\(([a-z0-9_.]+)\)$} $argument -> argument
+                lappend listed $argument
+                incr count
+            }
+            if {$count != 20} {
+                check $probe 0 "has $count arguments, not 20"
+                set complete 0
+            }
         }
         set cell curb_analog
         foreach instance [lrange $path 1 end] {
@@ -208,8 +220,8 @@ if {[llength $netlists] >= 10} {
         }
         set missing [lmap name $wanted {expr {$name in $listed ? [continue] : $name}}]
         set extra [lmap name [lsort -unique $listed] {expr {$name in $wanted || $name eq "0" ? [continue] : $name}}]
-        check $probe [expr {[llength $listed] == 20 && ![llength $missing] && ![llength $extra]}] \
-            "lists the [llength $wanted] lv nodes of $cell (missing: [join $missing], extra: [join $extra])"
+        check [join $probes ", "] [expr {$complete && ![llength $missing] && ![llength $extra]}] \
+            "list the [llength $wanted] lv nodes of $cell (missing: [join $missing], extra: [join $extra])"
     }
 }
 

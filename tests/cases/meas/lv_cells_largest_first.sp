@@ -14,7 +14,7 @@ lv stress spans of the cells, one cell at a time, each smaller than the last
 .include quiet.inc
 
 * Move one node of each cell, the detector's last listed node first
-vi_net4 inj_net4 0 pwl(0 0 50n 0 60n 1.15 90n 1.15 100n 0)
+vi_net3 inj_net3 0 pwl(0 0 50n 0 60n 1.15 90n 1.15 100n 0)
 vi_late_s inj_late_s 0 pwl(0 0 150n 0 160n -0.9 190n -0.9 200n 0)
 vi_parkm inj_parkm 0 pwl(0 0 250n 0 260n 0.8 290n 0.8 300n 0)
 vi_clkn2 inj_clkn2 0 pwl(0 0 350n 0 360n -0.45 390n -0.45 400n 0)

@@ -78,18 +78,34 @@ vq_late_n xdut.xpullup.late_n 0 0.6
 vq_late_s xdut.xpullup.late_s 0 0.6
 
 * clock-loss detector, 0.6 V inside both rails
+vq_sp1 xdut.xclkdet.sp1 0 0.6
+vq_sn1 xdut.xclkdet.sn1 0 0.6
+vq_clk1_b xdut.xclkdet.clk1_b 0 0.6
+vq_clk1 xdut.xclkdet.clk1 0 0.6
+vq_sp2 xdut.xclkdet.sp2 0 0.6
+vq_sn2 xdut.xclkdet.sn2 0 0.6
+vq_clk2_b xdut.xclkdet.clk2_b 0 0.6
+vq_clk2 xdut.xclkdet.clk2 0 0.6
+vq_vbp xdut.xclkdet.vbp 0 0.6
+vq_vbn xdut.xclkdet.vbn 0 0.6
 vq_low1 xdut.xclkdet.low1 0 0.6
 vq_low2 xdut.xclkdet.low2 0 0.6
 vq_high1 xdut.xclkdet.high1 0 0.6
 vq_high2 xdut.xclkdet.high2 0 0.6
+vq_ok_low1 xdut.xclkdet.ok_low1 0 0.6
+vq_ok_low2 xdut.xclkdet.ok_low2 0 0.6
+vq_ok_high1 xdut.xclkdet.ok_high1 0 0.6
+vq_ok_high2 xdut.xclkdet.ok_high2 0 0.6
+vq_lost xdut.xclkdet.lost 0 0.6
 vq_net1 xdut.xclkdet.net1 0 0.6
-vq_clear_low xdut.xclkdet.clear_low 0 0.6
-vq_stuck_high xdut.xclkdet.stuck_high 0 0.6
 vq_net2 xdut.xclkdet.net2 0 0.6
-vq_clear_high xdut.xclkdet.clear_high 0 0.6
-vq_reset_b xdut.xclkdet.reset_b 0 0.6
 vq_net3 xdut.xclkdet.net3 0 0.6
-vq_net4 xdut.xclkdet.net4 0 0.6
+vq_held_b xdut.xclkdet.held_b 0 0.6
+vq_sp3 xdut.xclkdet.sp3 0 0.6
+vq_held xdut.xclkdet.held 0 0.6
+vq_sn3 xdut.xclkdet.sn3 0 0.6
+vq_rst_b xdut.xclkdet.rst_b 0 0.6
+vq_out_m xdut.xclkdet.out_m 0 0.6
 
 
 .tran 1n 1u

@@ -76,18 +76,34 @@ vq_late_n xdut.xpullup.late_n inj_late_n 0.6
 vq_late_s xdut.xpullup.late_s inj_late_s 0.6
 
 * clock-loss detector, 0.6 V inside both rails
+vq_sp1 xdut.xclkdet.sp1 inj_sp1 0.6
+vq_sn1 xdut.xclkdet.sn1 inj_sn1 0.6
+vq_clk1_b xdut.xclkdet.clk1_b inj_clk1_b 0.6
+vq_clk1 xdut.xclkdet.clk1 inj_clk1 0.6
+vq_sp2 xdut.xclkdet.sp2 inj_sp2 0.6
+vq_sn2 xdut.xclkdet.sn2 inj_sn2 0.6
+vq_clk2_b xdut.xclkdet.clk2_b inj_clk2_b 0.6
+vq_clk2 xdut.xclkdet.clk2 inj_clk2 0.6
+vq_vbp xdut.xclkdet.vbp inj_vbp 0.6
+vq_vbn xdut.xclkdet.vbn inj_vbn 0.6
 vq_low1 xdut.xclkdet.low1 inj_low1 0.6
 vq_low2 xdut.xclkdet.low2 inj_low2 0.6
 vq_high1 xdut.xclkdet.high1 inj_high1 0.6
 vq_high2 xdut.xclkdet.high2 inj_high2 0.6
+vq_ok_low1 xdut.xclkdet.ok_low1 inj_ok_low1 0.6
+vq_ok_low2 xdut.xclkdet.ok_low2 inj_ok_low2 0.6
+vq_ok_high1 xdut.xclkdet.ok_high1 inj_ok_high1 0.6
+vq_ok_high2 xdut.xclkdet.ok_high2 inj_ok_high2 0.6
+vq_lost xdut.xclkdet.lost inj_lost 0.6
 vq_net1 xdut.xclkdet.net1 inj_net1 0.6
-vq_clear_low xdut.xclkdet.clear_low inj_clear_low 0.6
-vq_stuck_high xdut.xclkdet.stuck_high inj_stuck_high 0.6
 vq_net2 xdut.xclkdet.net2 inj_net2 0.6
-vq_clear_high xdut.xclkdet.clear_high inj_clear_high 0.6
-vq_reset_b xdut.xclkdet.reset_b inj_reset_b 0.6
 vq_net3 xdut.xclkdet.net3 inj_net3 0.6
-vq_net4 xdut.xclkdet.net4 inj_net4 0.6
+vq_held_b xdut.xclkdet.held_b inj_held_b 0.6
+vq_sp3 xdut.xclkdet.sp3 inj_sp3 0.6
+vq_held xdut.xclkdet.held inj_held 0.6
+vq_sn3 xdut.xclkdet.sn3 inj_sn3 0.6
+vq_rst_b xdut.xclkdet.rst_b inj_rst_b 0.6
+vq_out_m xdut.xclkdet.out_m inj_out_m 0.6
 
 * Tie every injection node to ground, so that an undriven one adds nothing
 rtie_vin inj_vin 0 1k
@@ -149,18 +165,34 @@ rtie_delay_n inj_delay_n 0 1k
 rtie_late_m inj_late_m 0 1k
 rtie_late_n inj_late_n 0 1k
 rtie_late_s inj_late_s 0 1k
+rtie_sp1 inj_sp1 0 1k
+rtie_sn1 inj_sn1 0 1k
+rtie_clk1_b inj_clk1_b 0 1k
+rtie_clk1 inj_clk1 0 1k
+rtie_sp2 inj_sp2 0 1k
+rtie_sn2 inj_sn2 0 1k
+rtie_clk2_b inj_clk2_b 0 1k
+rtie_clk2 inj_clk2 0 1k
+rtie_vbp inj_vbp 0 1k
+rtie_vbn inj_vbn 0 1k
 rtie_low1 inj_low1 0 1k
 rtie_low2 inj_low2 0 1k
 rtie_high1 inj_high1 0 1k
 rtie_high2 inj_high2 0 1k
+rtie_ok_low1 inj_ok_low1 0 1k
+rtie_ok_low2 inj_ok_low2 0 1k
+rtie_ok_high1 inj_ok_high1 0 1k
+rtie_ok_high2 inj_ok_high2 0 1k
+rtie_lost inj_lost 0 1k
 rtie_net1 inj_net1 0 1k
-rtie_clear_low inj_clear_low 0 1k
-rtie_stuck_high inj_stuck_high 0 1k
 rtie_net2 inj_net2 0 1k
-rtie_clear_high inj_clear_high 0 1k
-rtie_reset_b inj_reset_b 0 1k
 rtie_net3 inj_net3 0 1k
-rtie_net4 inj_net4 0 1k
+rtie_held_b inj_held_b 0 1k
+rtie_sp3 inj_sp3 0 1k
+rtie_held inj_held 0 1k
+rtie_sn3 inj_sn3 0 1k
+rtie_rst_b inj_rst_b 0 1k
+rtie_out_m inj_out_m 0 1k
 
 .tran 1n 1u
 .include ../../../benches/curb_stress.meas
