@@ -295,6 +295,40 @@ The corners are:
 
 The minimum and maximum cover these three corners only. The crossings of the ranges (slow and hot, fast and hot at 1.14 V, fast and cold at 1.26 V, and each transistor extreme against the opposite passives) were last run by ``make crossings`` on the circuit before its freeze, where every row held and two figures fell outside the three corners (VOUT/VIN 1.940 and a start-up of 1.13 us), and they have not been rerun on the frozen circuit.
 
+Output noise
+------------
+
+The output noise is an estimate. ngspice has no periodic noise analysis, so the noise bench freezes each clock phase of the settled pump at 50 uA and runs .noise of VOUT about it, with the worst phase given below (noise bench, extracted core). A frozen phase lacks the pump's switched-capacitor output resistance, so below about 1 MHz the figures are upper bounds. VOUT reaches your amplifier through the photodiode's capacitance, so the table also gives the current that VOUT's noise drives through each pF of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - slow
+     - tt
+     - fast
+   * - VOUT density at 1, 10 and 100 MHz (nV/rtHz)
+     - 1.11, 0.80, 0.13
+     - 1.18, 0.86, 0.14
+     - 1.49, 0.98, 0.18
+   * - VOUT, 1 kHz to 1 GHz (uV rms, upper bound)
+     - 85
+     - 82
+     - 84
+   * - VOUT, 1 MHz to 1 GHz (uV rms)
+     - 4.4
+     - 4.7
+     - 5.6
+   * - Current through each pF at 10 and 100 MHz (fA/rtHz)
+     - 50, 80
+     - 54, 85
+     - 62, 111
+   * - Current through each pF, 1 kHz to 1 GHz (nA rms)
+     - 2.6
+     - 2.8
+     - 3.6
+
 Typical curves
 --------------
 
@@ -325,7 +359,7 @@ While VIN ramps, PGOOD can pulse high near 0.6 V of VIN, because the comparator 
 
 RST_N low parks the pump at once, whatever the clocks are doing, and the pull-up brings VOUT down to VIN over 50 to 80 ns.
 
-A clock-loss detector watches both input clocks. When either clock stays high, low or anywhere between (mid-rail included) for 113 to 140 ns after its last edge (six to seven cycles, in the clkdet bench at the three corners), it resets the logic as RST_N would: the pump parks and the pull-up turns on at once, without a clock. The reset is held 64 to 71 ns past the clocks' return, and at least 28 ns even when the clocks return just as it fires, so every flop of the logic sees it. The logic then runs its whole sequence from the pull, so the pump never restarts on a half-charged rail. A dropout of four cycles or less passes without a reset. You need not take RST_N low before the clocks stop. The detector draws 1.6 to 2.0 uA while the clocks run. A clock input parked near mid-rail draws up to 30 uA through the detector's input trigger for as long as it stays there, so drive both clock inputs to a logic level when your clock source is off.
+A clock-loss detector watches both input clocks. When either clock stays high, low or anywhere between (mid-rail included) for 117 to 144 ns after its last edge (six to seven cycles, in the clkdet bench at the three corners, and 114 to 146 ns at the crossings of process and temperature), it resets the logic as RST_N would: the pump parks and the pull-up turns on at once, without a clock. The timing comes from a resistor and a capacitor, so it holds over process, supply and temperature. A fired reset lasts at least 25.9 ns even when the clocks return just as it fires (17.4 ns at ff, -40 C and 1.26 V), and about 74 to 81 ns past the clocks' return after eight missed cycles, so every flop of the logic sees it. The logic then runs its whole sequence from the pull, so the pump never restarts on a half-charged rail. A dropout of four cycles or less passes without a reset. You need not take RST_N low before the clocks stop. The detector draws 2.5 to 4.2 uA. A clock input parked near mid-rail draws up to 30 uA through the detector's input trigger for as long as it stays there, so drive both clock inputs to a logic level when your clock source is off.
 
 The clock-loss bench of the sign-off run stops both clocks low at 50 uA with RST_N high for 4, 8, 16 and 32 cycles and for 2 us:
 
@@ -441,14 +475,14 @@ A stuck part, whose PGOOD is still high at the end of the pull, reads pass 0, st
      - 33.8 cycles
      - 73
 
-The first two columns come from the testmode bench of the sign-off run, which runs the whole macro through power-up and one TEST sequence with the logic co-simulated. The model column is the model bench's PGOOD time after the pump enable (1.330, 1.005 and 0.676 us at slow, tt and fast) in 20 ns cycles. A count outside these figures by more than a few cycles points at the clock, the load or the comparator. From TEST to the last SDO bit a test takes about 115 to 150 cycles at the corners above, and at most about 335 cycles (6.7 us) when PGOOD never rises.
+The first two columns come from the testmode bench of the sign-off run, which raises TEST on a settled pump with PGOOD high, as this procedure does, and runs the whole macro through the test with the logic co-simulated. The testmode_early bench raises TEST during the start-up that follows power-up, which a tester may also do, and reads the same counts. The model column is the model bench's PGOOD time after the pump enable (1.330, 1.005 and 0.676 us at slow, tt and fast) in 20 ns cycles. A count outside these figures by more than a few cycles points at the clock, the load or the comparator. From TEST to the last SDO bit a test takes about 115 to 150 cycles at the corners above, and at most about 335 cycles (6.7 us) when PGOOD never rises.
 
 A TEST that is held high through reset starts no test until it falls and rises again.
 
 Integration
 -----------
 
-The pump core (curb_pump_core, 99.8 by 52.2 um) and the flying capacitors (curb_flycap, 269.5 by 269.5 um) are drawn, DRC clean and LVS matched. The other blocks are schematics with estimated wire loads. The floorplan puts the macro at about 406 by 406 um (165,000 um2), but its outline and pin positions are not fixed until the top cell is drawn.
+The pump core (curb_pump_core, 99.8 by 52.2 um) and the flying capacitors (curb_flycap, 269.5 by 269.5 um) are drawn, DRC clean and LVS matched. The other blocks are schematics with estimated wire loads. The floorplan puts the macro at about 408 by 408 um (166,000 um2), but its outline and pin positions are not fixed until the top cell is drawn.
 
 Connect the load to VOUT only. The benches load VOUT with a current sink (a resistor in the power-up runs) and nothing else, so a capacitive load on VOUT, such as the photodiode, was not simulated. PGOOD, DONE and SDO are driven by VIN-level gates and were simulated into 5 to 50 fF. VREF feeds a comparator gate and may come from a source of up to 10 kohm.
 

@@ -303,3 +303,45 @@ The frozen circuit was read against the specification and measured on a clean cl
      - medium
      - The testmode bench starts from the settled operating point with the logic in RUN and PGOOD high, checks PGOOD at the TEST edge, and reads the count, pass and stuck bits. The early entry stays as the testmode_early bench, since a tester may raise TEST at any time. The 0.32 V of forward bias at slow shows in both entries, so it comes from the restart after the test pull and not from the early entry alone.
      - Rows test_count, testmode_pgood_at_test, testmode_pass, testmode_stuck, testmode_lv, testmode_fwd and testmode_droop, and the testmode_early rows.
+   * - A dropout that ends within about 1 ns of the detection time gives a 0.3 to 0.5 ns runt on RST_LOGIC_N, and a clock stopped at mid-rail is never detected. A reset during the start-up hold opens the pull-up switch for 9 to 17 ns and VPUMP dips about 50 mV, and the pull-up's delay node is kicked 0.26 V below ground. Drawing the detector and the pull-up first would mean drawing them twice.
+     - high
+     - The detector takes each clock through a Schmitt trigger and holds a fired reset on a hold node that only a weak device refills, and the sequencer leaves RUN whenever pump_en is low or pull_en high there. The pull-up's release goes through a PMOS gated by PULL_EN, with an NMOS pair that holds the shifter's input while PULL_EN is high, and the delay stage's long devices sit behind short input devices with fixed gates. The VPUMP dip at fast (60.8 mV) comes from the park, which drops both plates by about 0.1 V while each Mp is still on, and is open.
+     - Rows clkdet_detect, clkdet_pulse, clkdet_dropout4, clkdet_dropout8 and clkdet_supply, the logic bench's cases of a partial reset, and rows hold_reset_gate and hold_reset_dip (listed in signoff/pending at fast).
+   * - The lv rating was measured on the pump core only. Elsewhere it was implied by the rails and the forward-bias probes, which allow 1.66 V, and the pull-up's delay node already put about 1.52 V on its lv devices.
+     - medium
+     - The stress measurement takes the span of each cell's nodes (the highest node less the lowest at each instant), which bounds every terminal pair of its lv devices, for both gate clock generators, both plate drivers, the soft start, the pull-up's lv stages and the detector, whose triggers are split so that no span joins two nodes that no device joins. The pump core keeps its own rows, and the cells have rows of their own at the same limits. The new probes found the detector's input triggers kicked past both rails by the clock edges, CLKP's overshoot above VDRV putting 1.323 V across the park NMOS at fast, and the pull-up's delay_m drifting below ground while VIN ramps, all open.
+     - Rows load_lv_cells, skew_lv_cells, startup_lv_cells, function_lv_cells, testmode_lv_cells, testmode_early_lv_cells, restart_lv_cells, clockloss_lv_cells and clockloss_levels_lv_cells, and the known-answer cases of tests/meas, with a check that each cell's spans list every node of its lv devices.
+
+Reviews of the detector and pull-up changes
+-------------------------------------------
+
+The held detector reset with its Schmitt inputs, the detector's resistor-defined timers and the pull-up's blocked release each changed the architecture, so each was reviewed by a reviewer who had no part in it and was given only the specification and the change. The reviewers worked cases by hand and in their own runs of the benches and of small decks around the changed block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The timers charged through an always-on PMOS, so detection followed mobility and threshold. The locked corners pair ff with 105 C and ss with -40 C, where the two cancel. At ff, -40 C and 1.26 V a 4-cycle dropout fired (76 to 83 ns), and at ss, 105 C and 1.14 V an 8-cycle dropout did not (222 to 245 ns).
+     - high
+     - A 920 kohm rppd sets a reference current through a PMOS diode, each timer takes a quarter of it into a 3.5 um MIM, and each timer's read PMOS, matched to the diode, trips at the voltage that the resistor sees. Detection then follows only rppd and the MIM: 114 to 146 ns over the three corners and the four crossings (clkdet bench runs recorded in the design notes).
+     - Rows clkdet_detect, clkdet_dropout4 and clkdet_dropout8 at every corner. The crossings are not in CI.
+   * - A partial reset that sets only pull_en leaves the sequencer in RUN with the pump running and the pull-up on.
+     - low
+     - RUN is left for the pull when pull_en is high there, as when pump_en is low.
+     - The logic bench's case "pull_en set alone in RUN", which fails on the logic before the fix.
+   * - The new exit from RUN could swallow a test request seen on the same edge, so the tester got no result.
+     - low
+     - The exit keeps a test request that is armed and seen on that edge.
+     - The logic bench's case "pump_en cleared as TEST is seen", which fails on the logic before the fix.
+   * - The open row on the clock-loss bench's stop levels was dropped, although the pump still ran only with both clocks stopped low.
+     - low
+     - The clock-loss bench also stops both clocks high, and CLKIN2 alone low, at 8 missed cycles, through the park and the pull's start.
+     - Rows clockloss_levels_fwd, clockloss_levels_lv, clockloss_levels_lv_cells, clockloss_levels_droop and clockloss_levels_parked.
+   * - The datasheet still gave the old detection window, a release within half a cycle, and no detection of a clock at mid-rail. The triggers' inner nodes, named for the stress probes, were probed by nothing.
+     - low
+     - The datasheet gives the new figures, and the stress measurement probes every node of the detector.
+     - The datasheet's clock-loss paragraph, and rows *_lv_cells.

@@ -140,14 +140,14 @@ The macro is planned before the circuit is frozen, so that no drawn cell has to 
 | curb_clkdrv (2) | inverter chain on VDRV, in a substrate ring | 30 x 25 um each | 1,500 um2 | either side of the core, mirrored |
 | curb_ctrlgen (2) | clock gate, NOR, NAND and 5 x 5 um MIM | 25 x 20 um each | 1,000 um2 | beside each driver, mirrored |
 | curb_softstart | five MIM capacitors (6,150 um2 of plate), header and rppd | 140 x 65 um | 9,100 um2 | pump section, on the axis |
-| curb_clkdet | four 6 x 6 um MIM timers and 26 small devices | 40 x 30 um | 1,200 um2 | beside the clock pins on the axis |
+| curb_clkdet | a 920 kohm rppd of 3,540 squares (about 1,200 um2 meandered), four 3.5 um MIM timers, a 6 um MIM hold and 57 small devices | 50 x 45 um | 2,300 um2 | beside the clock pins on the axis |
 | curb_filter | Cf as 24 units of 2.5 pF (4 x 6), Cres as two 2 pF units, Rf | 184 x 312 um | 57,400 um2 | Cres and Rf at the core's side, Cf in the output section |
 | curb_pullup | hv switch, shifter and well switches in their own n-well and p+ ring | 50 x 40 um | 2,000 um2 | output section, at the VPUMP end of Rf |
 | curb_divider | 19 rhigh units and the foot resistor in one row, a dummy at each end | 92 x 104 um | 9,600 um2 | output section, 50 um or more from any plate driver |
 | curb_cmp | 5T OTA and inverters in a substrate ring | 45 x 50 um | 2,300 um2 | beside the divider, at the logic's end |
 | curb_testctl | routed test logic, 171 cells | 126.2 x 126.2 um | 15,900 um2 | logic edge, at the comparator's end |
 
-The cells add up to 147,200 um2 as rectangles. With the rings, the straps of the star ground and the gaps between sections, about 12% more, the macro comes to about 165,000 um2, or about 406 by 406 um. That is past the 150,000 um2 at which the floorplan calls for a smaller Cf, but Cf stays at 60 pF: at 40 pF (16 units, 184 x 228 um, about 148,000 um2 for the macro) the first gate-clock edges after a power-up pulled VOUT 108.9 mV below VIN at tt, against the 100 mV droop row (design notes, output filter). The 15,000 um2 above 150,000 must come from the drawing, for example from tighter rings and gaps than the 12% assumed here, and the macro's area is an open item. Note that 165,000 um2 also passes the 160,000 um2 that the top cell will be held to.
+The cells add up to 148,300 um2 as rectangles. With the rings, the straps of the star ground and the gaps between sections, about 12% more, the macro comes to about 166,000 um2, or about 408 by 408 um. That is past the 150,000 um2 at which the floorplan calls for a smaller Cf, but Cf stays at 60 pF: at 40 pF (16 units, 184 x 228 um, about 149,000 um2 for the macro) the first gate-clock edges after a power-up pulled VOUT 108.9 mV below VIN at tt, against the 100 mV droop row (design notes, output filter). The 16,000 um2 above 150,000 must come from the drawing, for example from tighter rings and gaps than the 12% assumed here, and the macro's area is an open item. Note that 166,000 um2 also passes the 160,000 um2 that the top cell will be held to.
 
 ## Crossings
 
@@ -204,13 +204,13 @@ Each leaf cell is an xschem schematic with its symbol. The eight cells that are 
 
 ## Operation
 
-After RST_N rises, the test logic holds the pull-up on for another 66 edges of CLKIN1 (two for the reset synchroniser and a 64-cycle pull), releases it, and raises pump_en one cycle later. While pump_en is low, the soft start holds PARK high, which grounds VDRV, each Mp gate, the gate clocks and both plates. When pump_en rises, VDRV, the rail of every pump clock driver, ramps from 0 to VIN in 0.6 to 1.1 us, so every swing in the pump grows with VPUMP and no lv device sees more than its rating. At the same edge the soft start raises PULL_HOLD, which keeps the pull-up on through the hand-over and holds VPUMP at VIN until VDRV passes about 0.55 V. PULL_EN's release is delayed by 45 to 85 ns, so the switch never opens between the two. The pump can then carry the load, so VOUT stays within about 55 mV of VIN before it rises. A low pump_en parks both halves at once in pre-charge, whatever the clocks are doing, and clears PULL_HOLD at once.
+After RST_N rises, the test logic holds the pull-up on for another 66 edges of CLKIN1 (two for the reset synchroniser and a 64-cycle pull), releases it, and raises pump_en one cycle later. While pump_en is low, the soft start holds PARK high, which grounds VDRV, each Mp gate, the gate clocks and both plates. When pump_en rises, VDRV, the rail of every pump clock driver, ramps from 0 to VIN in 0.6 to 1.1 us, so every swing in the pump grows with VPUMP and no lv device sees more than its rating. At the same edge the soft start raises PULL_HOLD, which keeps the pull-up on through the hand-over and holds VPUMP at VIN until VDRV passes about 0.55 V. PULL_EN's release is delayed by 64 to 72 ns (fast and slow), so the switch never opens between the two. The pump can then carry the load, so VOUT stays within about 55 mV of VIN before it rises. A low pump_en parks both halves at once in pre-charge, whatever the clocks are doing, and clears PULL_HOLD at once.
 
-When PULL_EN calls the pull-up, its gate falls through 79 kohm and 0.25 pF, so VPUMP falls to VIN over 50 to 80 ns and each Mp gate held on Csp follows it. PULL_HOLD turns the switch on at once through its own device, because the pump has only just started when it rises.
+When PULL_EN calls the pull-up, its gate falls through 79 kohm and 0.25 pF, so VPUMP falls to VIN over 50 to 80 ns and each Mp gate held on Csp follows it. PULL_HOLD turns the switch on at once through its own device, because the pump has only just started when it rises. A reset that comes during the hold clears PULL_HOLD at once but raises PULL_EN only after the turn-on delay of about 8 ns, so a PMOS gated by PULL_EN in series with the release, and an NMOS pair that holds the shifter's input while PULL_EN is high, keep the switch on between the two.
 
 PGOOD rises when VOUT passes about 1.90 V and falls about 15 mV lower. The hysteresis comes from a 4.6 kohm foot under the divider, which an NMOS on PGOOD's inverse shorts while PGOOD is low, so it follows the rhigh ratio over the corners.
 
-The missing-clock detector takes each input clock through a Schmitt trigger and an inverter, so a clock parked anywhere between the rails, mid-rail included, reads as a full-swing level. It times each level of each clock with a weak PMOS into a 54 fF MIM, which every running half cycle resets. When either clock stays at either level for 113 to 140 ns from its last edge (six to seven cycles, in the clkdet bench at the three corners), the detector empties a hold node and pulls the logic's reset low together with RST_N. A weak PMOS refills the hold node only once the clocks run again, and a second Schmitt trigger reads it, so a fired reset lasts at least 28 ns even when the clocks return just as it fires, and 64 to 71 ns past the clocks' return otherwise. The logic then parks the pump and turns the pull-up on at once, without a clock. When the reset releases, the logic runs its whole pull and soft start, so the pump never restarts on a half-charged VDRV. A dropout of four cycles passes without a reset. The detector draws 1.6 to 2.0 uA with the clocks running, and up to 30 uA while a clock is parked at mid-rail.
+The missing-clock detector takes each input clock through a Schmitt trigger and an inverter, so a clock parked anywhere between the rails, mid-rail included, reads as a full-swing level. A 920 kohm rppd sets a reference current through a PMOS diode, and each of four timers, one for each level of each clock, takes a quarter of it into a 3.5 um MIM, which every running half cycle empties. Each timer's read PMOS, matched to the diode, trips when the timer has climbed the voltage that the resistor sees, so the detection time follows only the resistor and the MIM. When either clock stays at either level for 117 to 144 ns from its last edge (six to seven cycles, in the clkdet bench at the three corners), the detector empties a hold node and pulls the logic's reset low together with RST_N. A weak PMOS refills the hold node only once the clocks run again, and a second Schmitt trigger reads it, so a fired reset lasts at least 25.9 ns even when the clocks return just as it fires. The logic then parks the pump and turns the pull-up on at once, without a clock. When the reset releases, the logic runs its whole pull and soft start, so the pump never restarts on a half-charged VDRV. A dropout of four cycles passes without a reset. The detector draws 2.5 to 4.2 uA, and up to 30 uA while a clock is parked at mid-rail.
 
 The sequencer also leaves RUN by itself whenever pump_en is low there, through the same park and pull as a test, so a reset that reached only some of its flops cannot leave the pump disabled.
 
