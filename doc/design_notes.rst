@@ -109,13 +109,13 @@ Delay node kicked below ground
    With the long PMOS of the delay stage driven by PULL_EN itself, the falling PULL_EN pulled the delay node 0.53 V below ground through the gate overlap. The long PMOS then got its gate on VSS and a short input device in series, and the node still went 0.26 V below ground at fast through the channel charge of the long delay NMOS, about 1.52 V on the stage's lv devices. The long NMOS (M9) now has its gate on VIN too and sits below a short input NMOS (M24), so both long devices have fixed gates and only the short devices switch. C1 went from 7 to 9 um square to keep both delays, because the old kicks had lengthened them. In development runs of the hold reset deck with the reset moved to 400 ns, the delay node now stays between -4 mV and VIN at fast and slow, against -0.26 V and 0.18 V above VIN before, and the delay stage's release and turn-on delays, taken to the midpoint of pull_late, are 64 and 7.7 ns at fast and 72 and 7.9 ns at slow, against 61 and 6.9 ns and 63 and 5.6 ns before.
 
 Switch opened by a reset during the start-up hold
-   A reset that drops pump_en and raises PULL_EN while PULL_HOLD holds the switch on clears PULL_HOLD at once, while the delayed enable takes the turn-on delay to follow. In between, the NOR released the shifter and the switch gate rose. In a development run of the hold reset bench at fast with that circuit (reset 140 ns after the enable), the gate reached 0.57 V and VPUMP fell 98.8 mV. A PMOS driven by PULL_EN (M23) now sits in series in the NOR's pull-up, so the release waits for PULL_EN to fall, and M26 and M27 hold late_b low while PULL_EN and late are both high, which covers PULL_HOLD falling a little before PULL_EN rises. M25, driven by late, bypasses M23 once the switch has been released, so a reset on a running pump still waits the turn-on delay for both halves to park. The switch gate now stays within 1 mV of ground at the three corners. Either half of the fix holds the switch alone (with M23's gate on VSS the gate still stayed within 1 mV at fast in a development run), so the planted fault on this case disconnects both.
+   A reset that drops pump_en and raises PULL_EN while PULL_HOLD holds the switch on clears PULL_HOLD at once, while the delayed enable takes the turn-on delay to follow. In between, the NOR released the shifter and the switch gate rose. In a development run of the hold reset bench at fast with that circuit (reset 140 ns after the enable), the gate reached 0.57 V and VPUMP fell 98.8 mV. A PMOS driven by PULL_EN (M23) now sits in series in the NOR's pull-up, so the release waits for PULL_EN to fall, and M26 and M27 hold late_b low while PULL_EN and late are both high. M25, driven by late, bypasses M23 once the switch has been released, so a reset on a running pump still waits the turn-on delay for both halves to park. The switch gate now stays within 1 mV of ground at the three corners, with the reset at 100, 140 and 180 ns. M23 does the holding: with M23's gate on VSS the gate rose to 0.30 V at fast and VPUMP dipped 82 mV, while with M26's gate on VSS it stayed at 1 mV (runs of the hold reset bench at fast), so M26 and M27 lose to the NOR's pull-up and no bench needs them. The planted fault leaves M23 off the enable. PULL_EN must rise within about 3 ns of PULL_HOLD's fall, which a reset gives but a test request does not, because the logic drops pump_en a cycle before it raises pull_en (design review).
 
 Delay stage's inner node below ground during power-up (open)
    In the function bench at fast the node between the two PMOS of the delay stage (delay_m) drifts to -2.22 V while VIN ramps through 0.1 to 0.4 V, so the lv span of the pull-up reads 2.60 V at 300 ns. The previous circuit shows the same drift (a development run of the first 350 ns). With the input PMOS off and the long PMOS below threshold, the node is the floating drain of the long device, and a development deck of the long PMOS alone with its drain open drifts the same way, to -3.4 V, although every terminal around it sits at or above ground, so the drift looks like the model's charge on a floating node rather than a real current. Moving the input PMOS next to VIN held the node between 0 and 0.22 V, but the long PMOS then formed its channel at each release and pulled the delay node 0.25 V below ground (startup bench at fast), so that order is not used.
 
 VPUMP dip at a reset during the hold (open)
-   With the switch held on, VPUMP still falls 60.8 mV at fast in the hold reset bench, against 1.2 mV at tt and 2.2 mV at slow. Within 4 ns of the reset both plates fall by about 0.1 V while each half's Mp is on (its gate near VDRV, VPUMP at VIN) and its Mn is being boosted on, so VPUMP and both pump nodes follow the plates down faster than the 300 ohm switch can refill them. The pull-up cannot hold this off, so the park order of the pump (each Mp off before its plate falls) is the place for a fix.
+   With the switch held on, VPUMP still falls 20.0, 34.4 and 60.8 mV at fast in the hold reset bench with the reset at 100, 140 and 180 ns, against 1.2 to 2.7 mV at tt and slow at the same times. A reset later in the longer holds of tt and slow dips more (16.7 mV at tt with the reset at 250 ns, in a run outside the bench). Within 4 ns of the reset both plates fall by about 0.1 V while each half's Mp is on (its gate near VDRV, VPUMP at VIN) and its Mn is being boosted on, so VPUMP and both pump nodes follow the plates down faster than the 300 ohm switch can refill them. The pull-up cannot hold this off, so the park order of the pump (each Mp off before its plate falls) is the place for a fix.
 
 Layout of the pump core and flying capacitors
 ---------------------------------------------
