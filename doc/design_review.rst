@@ -345,3 +345,23 @@ The held detector reset with its Schmitt inputs, the detector's resistor-defined
      - low
      - The datasheet gives the new figures, and the stress measurement probes every node of the detector.
      - The datasheet's clock-loss paragraph, and rows *_lv_cells.
+   * - The function row on the cells' lv stress failed at every corner and was not listed: the pull-up's delay_m drifts to -2.22 V at fast while VIN ramps.
+     - high
+     - Listed in signoff/pending with its figures. The drift shows in the circuit before the change too, and a long PMOS alone with an open drain drifts the same way in the model. A small capacitor from delay_m to VIN is proposed, to be checked for the kick that it puts on the delay node at release.
+     - Row function_lv_cells.
+   * - The hold reset bench reset the pump at one time only, so its dip missed the worst case (79.9 mV at fast with the reset at 200 ns, 16.7 mV at tt at 250 ns).
+     - medium
+     - The bench resets at 100, 140 and 180 ns, inside the hold at every corner. Later resets in the longer holds of tt and slow are not in the bench. The dip comes from the park order and is open.
+     - Row hold_reset_dip, listed in signoff/pending.
+   * - A test request during the hold still opens the switch, because the logic drops pump_en a cycle before it raises pull_en, and only the soft start's 3.5 ns cover PULL_HOLD's fall (85.8 mV at fast).
+     - medium
+     - Open. The logic can raise pull_en on the edge that drops pump_en, as a reset does.
+     - Listed in signoff/pending.
+   * - The notes said that either half of the fix holds the switch alone, but M23 does all the holding and M26 and M27 lose to the NOR's pull-up. The planted fault disconnected both.
+     - medium
+     - The notes are corrected, and the planted fault leaves M23 alone off the enable. M26 and M27 stay until the pull-up is drawn.
+     - Row hold_reset_gate, which catches tests/faults/pullup_release_block.patch at fast.
+   * - The planted fault is caught at fast only, where the race that the fix removes exists.
+     - low
+     - None yet. A case with PULL_EN 1 to 2 ns after pump_en would open the race at every corner.
+     - Row hold_reset_gate at fast.
