@@ -78,10 +78,12 @@ vq_late_n xdut.xpullup.late_n 0 0.6
 vq_late_s xdut.xpullup.late_s 0 0.6
 
 * clock-loss detector, 0.6 V inside both rails
+vq_clkf1 xdut.xclkdet.clkf1 0 0.6
 vq_sp1 xdut.xclkdet.sp1 0 0.6
 vq_sn1 xdut.xclkdet.sn1 0 0.6
 vq_clk1_b xdut.xclkdet.clk1_b 0 0.6
 vq_clk1 xdut.xclkdet.clk1 0 0.6
+vq_clkf2 xdut.xclkdet.clkf2 0 0.6
 vq_sp2 xdut.xclkdet.sp2 0 0.6
 vq_sn2 xdut.xclkdet.sn2 0 0.6
 vq_clk2_b xdut.xclkdet.clk2_b 0 0.6

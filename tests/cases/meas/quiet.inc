@@ -76,10 +76,12 @@ vq_late_n xdut.xpullup.late_n inj_late_n 0.6
 vq_late_s xdut.xpullup.late_s inj_late_s 0.6
 
 * clock-loss detector, 0.6 V inside both rails
+vq_clkf1 xdut.xclkdet.clkf1 inj_clkf1 0.6
 vq_sp1 xdut.xclkdet.sp1 inj_sp1 0.6
 vq_sn1 xdut.xclkdet.sn1 inj_sn1 0.6
 vq_clk1_b xdut.xclkdet.clk1_b inj_clk1_b 0.6
 vq_clk1 xdut.xclkdet.clk1 inj_clk1 0.6
+vq_clkf2 xdut.xclkdet.clkf2 inj_clkf2 0.6
 vq_sp2 xdut.xclkdet.sp2 inj_sp2 0.6
 vq_sn2 xdut.xclkdet.sn2 inj_sn2 0.6
 vq_clk2_b xdut.xclkdet.clk2_b inj_clk2_b 0.6
@@ -165,10 +167,12 @@ rtie_delay_n inj_delay_n 0 1k
 rtie_late_m inj_late_m 0 1k
 rtie_late_n inj_late_n 0 1k
 rtie_late_s inj_late_s 0 1k
+rtie_clkf1 inj_clkf1 0 1k
 rtie_sp1 inj_sp1 0 1k
 rtie_sn1 inj_sn1 0 1k
 rtie_clk1_b inj_clk1_b 0 1k
 rtie_clk1 inj_clk1 0 1k
+rtie_clkf2 inj_clkf2 0 1k
 rtie_sp2 inj_sp2 0 1k
 rtie_sn2 inj_sn2 0 1k
 rtie_clk2_b inj_clk2_b 0 1k

@@ -1,20 +1,20 @@
-* Netlist of curb_clkdet with Schmitt inputs, resistor-defined timers and the held reset
+* Netlist of curb_clkdet with RC-filtered Schmitt inputs, resistor-defined timers and the held reset
 .subckt curb_clkdet CLKIN1 CLKIN2 RST_N RST_LOGIC_N VIN VSS
 *.PININFO CLKIN1:I CLKIN2:I RST_N:I RST_LOGIC_N:O VIN:B VSS:B
-XMS11 SP1 CLKIN1 VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMS12 CLK1_B CLKIN1 SP1 VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMS13 CLK1_B CLKIN1 SN1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMS14 SN1 CLKIN1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMS15 VSS CLK1_B SP1 VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMS16 VIN CLK1_B SN1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS11 SP1 CLKF1 VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS12 CLK1_B CLKF1 SP1 VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS13 CLK1_B CLKF1 SN1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS14 SN1 CLKF1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS15 VSS CLK1_B SP1 VIN sg13_lv_pmos w=0.15u l=1u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS16 VIN CLK1_B SN1 VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMS17 CLK1 CLK1_B VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMS18 CLK1 CLK1_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMS21 SP2 CLKIN2 VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMS22 CLK2_B CLKIN2 SP2 VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMS23 CLK2_B CLKIN2 SN2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMS24 SN2 CLKIN2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMS25 VSS CLK2_B SP2 VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMS26 VIN CLK2_B SN2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS21 SP2 CLKF2 VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS22 CLK2_B CLKF2 SP2 VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS23 CLK2_B CLKF2 SN2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS24 SN2 CLKF2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS25 VSS CLK2_B SP2 VIN sg13_lv_pmos w=0.15u l=1u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMS26 VIN CLK2_B SN2 VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMS27 CLK2 CLK2_B VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMS28 CLK2 CLK2_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMR VBP VBP VIN VIN sg13_lv_pmos w=2u l=2u ng=4 m=1 as=0.435p ad=0.29p ps=3.74u pd=1.16u
@@ -64,4 +64,8 @@ XME1 OUT_M HELD VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=
 XME2 RST_LOGIC_N RST_B OUT_M VIN sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XME3 RST_LOGIC_N HELD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XME4 RST_LOGIC_N RST_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XRF1 CLKF1 CLKIN1 VSS rppd w=0.5e-6 l=30e-6 m=1 b=0
+XCF1 CLKF1 VSS cap_cmim w=2.5e-6 l=2.5e-6 m=1
+XRF2 CLKF2 CLKIN2 VSS rppd w=0.5e-6 l=30e-6 m=1 b=0
+XCF2 CLKF2 VSS cap_cmim w=2.5e-6 l=2.5e-6 m=1
 .ends
