@@ -240,7 +240,36 @@ Detection followed temperature
         - 2.71
 
 Trigger nodes kicked past the rails with the clocks running
-   Once each group of the detector was probed, the load bench on the schematic read 1.39 to 1.41 V across the input triggers at slow and 1.38 to 1.41 V at fast, and 1.345 V across the timers at fast, against the 1.32 V settled rating. With 100 ps edges the trigger flipped only after its input stack had turned off, so the edge kicked SP1 and SP2 above VIN and SN1 and SN2 below ground through the gate overlap, and the Miller charge pushed CLK1_B and CLK2_B past both rails, which set the timers' span. Each clock now reaches its trigger through a 0.5/30 um rppd resistor and a 2.5 x 2.5 um MIM, about 0.2 ns, and the trigger's feedback devices are 0.15/1 um instead of 0.15/0.13 um, which narrows the band so that the trigger flips while its stack still conducts. The RC alone needed about 0.3 ns to bring slow under 1.32 V, and that drew 5.2 uA at fast through the triggers' crossover current, against the 5 uA row (development runs of the detector alone). The load bench now reads 1.252 V at slow and 1.299 V at fast for the whole detector, the timers highest at fast, and the clkdet bench draws about the same supply current as before.
+   Once each group of the detector was probed, the load bench on the schematic read 1.39 to 1.41 V across the input triggers at slow and 1.38 to 1.41 V at fast, and 1.345 V across the timers at fast, against the 1.32 V settled rating. With 100 ps edges the trigger flipped only after its input stack had turned off, so the edge kicked SP1 and SP2 above VIN and SN1 and SN2 below ground through the gate overlap, and the Miller charge pushed CLK1_B and CLK2_B past both rails, which set the timers' span. Each clock now reaches its trigger through a 0.5/30 um rppd resistor and a 2.5 x 2.5 um MIM, about 0.2 ns, and the trigger's feedback devices are 0.15/1 um instead of 0.15/0.13 um, which narrows the band so that the trigger flips while its stack still conducts. The RC alone needed about 0.3 ns to bring slow under 1.32 V, and that drew 5.2 uA at fast through the triggers' crossover current, against the 5 uA row (development runs of the detector alone). In ``signoff sim`` runs of the load bench on the schematic, the detector's highest group now reads 1.252 V at slow and 1.299 V at fast (the timers, through CLK1_B and CLK2_B). The clock sources now charge the two MIMs, so the load bench's input power at fast rose from 0.2793 to 0.2808 mW and its efficiency fell from 0.4391 to 0.4367 (the same bench before and after). The clkdet bench, also run with ``signoff sim``, gives the figures below.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 24 20 22
+
+      * - Process, temperature, VIN
+        - Detection (ns)
+        - Narrowest pulse (ns)
+        - Supply, clocks running (uA)
+      * - tt, 27 C, 1.20 V
+        - 136.0 to 136.8
+        - 33.9
+        - 3.23
+      * - ss, -40 C, 1.14 V (slow)
+        - 143.2 to 144.3
+        - 39.1
+        - 2.55
+      * - ff, 105 C, 1.26 V (fast)
+        - 116.8 to 117.8
+        - 27.4
+        - 4.27
+      * - ff, -40 C, 1.26 V
+        - 113.9 to 114.5
+        - 17.7
+        - 4.01
+      * - ss, 105 C, 1.14 V
+        - 145.0 to 146.0
+        - 45.7
+        - 2.70
 
 Stacked timer comparators never fired
    The first resistor-defined detector read each pair of timers with two 0.5/2 um PMOS in series. At tt, with clock 1 stopped low and clock 2 running, the comparator output was still at 0.75 V 190 ns after the stop, and RST_LOGIC_N never fell within the 320 ns run (development run of the clkdet bench). The sink had to discharge the channel of the lower PMOS, which the running timer held on, so the output slewed at 8 mV/ns. Each timer now has its own comparator, a read PMOS over a 0.5/1 um NMOS sink at half a timer's current, and a four-input NAND gives LOST.
