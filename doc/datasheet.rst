@@ -359,7 +359,7 @@ While VIN ramps, PGOOD can pulse high near 0.6 V of VIN, because the comparator 
 
 RST_N low parks the pump at once, whatever the clocks are doing, and the pull-up brings VOUT down to VIN over 50 to 80 ns.
 
-A clock-loss detector watches both input clocks. When either clock stays high, low or anywhere between (mid-rail included) for 117 to 144 ns after its last edge (six to seven cycles, in the clkdet bench at the three corners, and 114 to 146 ns at the crossings of process and temperature), it resets the logic as RST_N would: the pump parks and the pull-up turns on at once, without a clock. The timing comes from a resistor and a capacitor, so it holds over process, supply and temperature. A fired reset lasts at least 25.9 ns even when the clocks return just as it fires (17.4 ns at ff, -40 C and 1.26 V), and about 74 to 81 ns past the clocks' return after eight missed cycles, so every flop of the logic sees it. The logic then runs its whole sequence from the pull, so the pump never restarts on a half-charged rail. A dropout of four cycles or less passes without a reset. You need not take RST_N low before the clocks stop. The detector draws 2.5 to 4.2 uA. A clock input parked near mid-rail draws up to 30 uA through the detector's input trigger for as long as it stays there, so drive both clock inputs to a logic level when your clock source is off.
+A clock-loss detector watches both input clocks. When either clock stays high, low or anywhere between (mid-rail included) for 117 to 144 ns after its last edge (six to seven cycles, in the clkdet bench at the three corners, and 114 to 146 ns at the crossings of process and temperature), it resets the logic as RST_N would: the pump parks and the pull-up turns on at once, without a clock. The timing comes from a resistor and a capacitor, so it holds over process, supply and temperature. A fired reset lasts at least 27 ns even when the clocks return just as it fires (17.7 ns at ff, -40 C and 1.26 V), and about 74 to 81 ns past the clocks' return after eight missed cycles, so every flop of the logic sees it. The logic then runs its whole sequence from the pull, so the pump never restarts on a half-charged rail. A dropout of four cycles or less passes without a reset. You need not take RST_N low before the clocks stop. The detector draws 2.6 to 4.3 uA. Each clock input drives about 10 fF behind about 16 kohm in the detector, beside the control generator's input. A clock input parked near mid-rail draws up to 30 uA through the detector's input trigger for as long as it stays there, so drive both clock inputs to a logic level when your clock source is off.
 
 The clock-loss bench of the sign-off run stops both clocks low at 50 uA with RST_N high for 4, 8, 16 and 32 cycles and for 2 us:
 

@@ -309,7 +309,7 @@ The frozen circuit was read against the specification and measured on a clean cl
      - Rows clkdet_detect, clkdet_pulse, clkdet_dropout4, clkdet_dropout8 and clkdet_supply, the logic bench's cases of a partial reset, and rows hold_reset_gate and hold_reset_dip (listed in signoff/pending at fast).
    * - The lv rating was measured on the pump core only. Elsewhere it was implied by the rails and the forward-bias probes, which allow 1.66 V, and the pull-up's delay node already put about 1.52 V on its lv devices.
      - medium
-     - The stress measurement takes the span of each cell's nodes (the highest node less the lowest at each instant), which bounds every terminal pair of its lv devices, for both gate clock generators, both plate drivers, the soft start, the pull-up's lv stages and the detector, whose triggers are split so that no span joins two nodes that no device joins. The pump core keeps its own rows, and the cells have rows of their own at the same limits. The new probes found the detector's input triggers kicked past both rails by the clock edges, CLKP's overshoot above VDRV putting 1.323 V across the park NMOS at fast, and the pull-up's delay_m drifting below ground while VIN ramps, all open.
+     - The stress measurement takes the span of each cell's nodes (the highest node less the lowest at each instant), which bounds every terminal pair of its lv devices, for both gate clock generators, both plate drivers, the soft start, the pull-up's lv stages and the detector, whose triggers are split so that no span joins two nodes that no device joins. The pump core keeps its own rows, and the cells have rows of their own at the same limits. The new probes found the detector's input triggers kicked past both rails by the clock edges (up to 1.41 V), which a short RC at each clock input and weaker trigger feedback now hold to 1.30 V. Still open are CLKP's overshoot above VDRV, which puts 1.323 V across the park NMOS at fast, the pull-up's delay_m drifting below ground while VIN ramps, and the detector's comparator outputs kicked below ground when a returning clock clears a timer.
      - Rows load_lv_cells, skew_lv_cells, startup_lv_cells, function_lv_cells, testmode_lv_cells, testmode_early_lv_cells, restart_lv_cells, clockloss_lv_cells and clockloss_levels_lv_cells, and the known-answer cases of tests/meas, with a check that each cell's spans list every node of its lv devices.
 
 Reviews of the detector and pull-up changes
@@ -365,3 +365,19 @@ The held detector reset with its Schmitt inputs, the detector's resistor-defined
      - low
      - None yet. A case with PULL_EN 1 to 2 ns after pump_en would open the race at every corner.
      - Row hold_reset_gate at fast.
+   * - The detection row fails where the MIM is at its high corner, which the locked corners never pair with slow transistors (159 to 162 ns at ss with res and cap wcs, at -40 and 105 C), and the resistor and MIM spread together (1.42 to 1) is wider than the row's 110 to 150 ns (1.36 to 1).
+     - high
+     - Open. The fire boundary can be centred on about 124 ns, the geometric mean of 90 and 170 ns, and the row restated as what the RC spread allows, judged with mismatch. The 4-cycle and 8-cycle dropouts still behave at those corners.
+     - Listed in signoff/pending. The crossings are not in CI.
+   * - Mismatch takes up the guard band: 8 seeds at each of three corners give a sigma of 4.6 to 5.6 ns, a worst draw of 171.6 ns at ss, 105 C and cap wcs, and the detection rows have no samples.
+     - high
+     - Open. About four times the gate area for the mirror, timer, read and sink devices halves the sigma, and samples on the detection and dropout rows would hold it.
+     - Listed in signoff/pending.
+   * - When a returning clock clears a fired timer, the timer's fast fall couples through the read PMOS into its comparator output, which only a weak sink holds: 0.49 V below ground at fast, 1.75 V across the read PMOS, and the sink's drain junction forward-biased, which no forward-bias probe sees.
+     - medium
+     - Open. A clearing NMOS 1 um long moved detection to 153 ns at slow and the supply to 5.7 uA at fast (clkdet bench), so it is not used. A slower clear that keeps the timing, and the comparator outputs in the forward-bias probe, are still to come.
+     - Row clockloss_lv_cells and its pending entry.
+   * - The datasheet still gave the detector's earlier window, hold and current.
+     - low
+     - The datasheet gives the figures of the resistor-timed detector with its input RC.
+     - The datasheet's clock-loss paragraph.

@@ -140,7 +140,7 @@ The macro is planned before the circuit is frozen, so that no drawn cell has to 
 | curb_clkdrv (2) | inverter chain on VDRV, in a substrate ring | 30 x 25 um each | 1,500 um2 | either side of the core, mirrored |
 | curb_ctrlgen (2) | clock gate, NOR, NAND and 5 x 5 um MIM | 25 x 20 um each | 1,000 um2 | beside each driver, mirrored |
 | curb_softstart | five MIM capacitors (6,150 um2 of plate), header and rppd | 140 x 65 um | 9,100 um2 | pump section, on the axis |
-| curb_clkdet | a 920 kohm rppd of 3,540 squares (about 1,200 um2 meandered), four 3.5 um MIM timers, a 6 um MIM hold and 57 small devices | 50 x 45 um | 2,300 um2 | beside the clock pins on the axis |
+| curb_clkdet | a 920 kohm rppd of 3,540 squares (about 1,200 um2 meandered), two 0.5/30 um rppd and two 2.5 um MIMs at the inputs, four 3.5 um MIM timers, a 6 um MIM hold and 57 small devices | 50 x 45 um | 2,300 um2 | beside the clock pins on the axis |
 | curb_filter | Cf as 24 units of 2.5 pF (4 x 6), Cres as two 2 pF units, Rf | 184 x 312 um | 57,400 um2 | Cres and Rf at the core's side, Cf in the output section |
 | curb_pullup | hv switch, shifter and well switches in their own n-well and p+ ring | 50 x 40 um | 2,000 um2 | output section, at the VPUMP end of Rf |
 | curb_divider | 19 rhigh units and the foot resistor in one row, a dummy at each end | 92 x 104 um | 9,600 um2 | output section, 50 um or more from any plate driver |
@@ -210,7 +210,7 @@ When PULL_EN calls the pull-up, its gate falls through 79 kohm and 0.25 pF, so V
 
 PGOOD rises when VOUT passes about 1.90 V and falls about 15 mV lower. The hysteresis comes from a 4.6 kohm foot under the divider, which an NMOS on PGOOD's inverse shorts while PGOOD is low, so it follows the rhigh ratio over the corners.
 
-The missing-clock detector takes each input clock through a Schmitt trigger and an inverter, so a clock parked anywhere between the rails, mid-rail included, reads as a full-swing level. A 920 kohm rppd sets a reference current through a PMOS diode, and each of four timers, one for each level of each clock, takes a quarter of it into a 3.5 um MIM, which every running half cycle empties. Each timer's read PMOS, matched to the diode, trips when the timer has climbed the voltage that the resistor sees, so the detection time follows only the resistor and the MIM. When either clock stays at either level for 117 to 144 ns from its last edge (six to seven cycles, in the clkdet bench at the three corners), the detector empties a hold node and pulls the logic's reset low together with RST_N. A weak PMOS refills the hold node only once the clocks run again, and a second Schmitt trigger reads it, so a fired reset lasts at least 25.9 ns even when the clocks return just as it fires. The logic then parks the pump and turns the pull-up on at once, without a clock. When the reset releases, the logic runs its whole pull and soft start, so the pump never restarts on a half-charged VDRV. A dropout of four cycles passes without a reset. The detector draws 2.5 to 4.2 uA, and up to 30 uA while a clock is parked at mid-rail.
+The missing-clock detector takes each input clock through a short RC (about 16 kohm of rppd and a 2.5 um MIM, 0.2 ns), a Schmitt trigger and an inverter, so a clock parked anywhere between the rails, mid-rail included, reads as a full-swing level, and the clock edges do not kick the trigger's inner nodes past the rails. A 920 kohm rppd sets a reference current through a PMOS diode, and each of four timers, one for each level of each clock, takes a quarter of it into a 3.5 um MIM, which every running half cycle empties. Each timer's read PMOS, matched to the diode, trips when the timer has climbed the voltage that the resistor sees, so the detection time follows only the resistor and the MIM. When either clock stays at either level for 117 to 144 ns from its last edge (six to seven cycles, in the clkdet bench at the three corners), the detector empties a hold node and pulls the logic's reset low together with RST_N. A weak PMOS refills the hold node only once the clocks run again, and a second Schmitt trigger reads it, so a fired reset lasts at least 27 ns even when the clocks return just as it fires. The logic then parks the pump and turns the pull-up on at once, without a clock. When the reset releases, the logic runs its whole pull and soft start, so the pump never restarts on a half-charged VDRV. A dropout of four cycles passes without a reset. The detector draws 2.6 to 4.3 uA, and up to 30 uA while a clock is parked at mid-rail.
 
 The sequencer also leaves RUN by itself whenever pump_en is low there, through the same park and pull as a test, so a reset that reached only some of its flops cannot leave the pump disabled.
 
