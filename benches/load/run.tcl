@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $here power.tcl]
+source [file join $root benches files.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     if {![info exists env($name)]} {
@@ -19,19 +20,6 @@ foreach file [list $cells $gates] {
         puts stderr "load: $file is missing (make gates builds the logic's netlist)"
         exit 1
     }
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # Put a parameter that the run sets (SIGNOFF_ILOAD for iload) in place of the deck's default
