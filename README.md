@@ -25,7 +25,7 @@ RST_N  --->|  clkdet   |<-- CLKIN1, CLKIN2
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/curb.toml` in a fresh clone (`bash .ci/run`, report build/signoff/curb/report.json), unless the row names another run. That run found the test-mode run too short at slow, whose count had grown to 66 cycles. The test-mode run now lasts 5.7 us and the pass limit follows the count (73 cycles), so the test-mode figures at slow come from `signoff sim signoff/curb.toml testmode --corner slow` and the logic's bench and flow figures from `signoff sim` of the logic and flow benches, all on the committed tree. Neither change touches the other benches. The pump core (curb_pump_core) and the flying capacitors (curb_flycap) are drawn, and every bench simulates their extracted netlist (capacitance only). The other blocks are simulated as transistors from their xschem netlists, with estimated wire loads. signoff prints these rows as "met on the schematic" because part of each run is still schematic; the run's cells.spice holds the extracted core.
+Every figure below comes from the run `signoff run signoff/curb.toml` in `bash .ci/run` on a fresh clone with an empty HOME (report build/signoff/curb/report.json), on the tree before the resistor noise rows were given their reason, unless the row names another run. That run ended `SIGNOFF FAIL` only because those two rows lacked the reason that a deck without a supply needs. `signoff sim signoff/curb.toml resnoise` on the committed tree met both at every corner (1.000 of 4kT/R at -40, 27 and 105 C). The pump core (curb_pump_core) and the flying capacitors (curb_flycap) are drawn, and every bench simulates their extracted netlist (capacitance only). The other blocks are simulated as transistors from their xschem netlists, with estimated wire loads, so signoff prints the rows as "met on the schematic". The pgood and clkdet benches hold no extracted cell. Open rows are listed in `signoff/pending` (see Open items).
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -37,80 +37,98 @@ Every figure below comes from the run `signoff run signoff/curb.toml` in a fresh
 | Start-up to within 2% at 50 uA, from pump_en | at most 2 us | 0.92 us | 1.14 us | 0.64 us | extracted core | met |
 | PGOOD rising trip, mean and 3 sigma of 40 samples | 1.825 to 1.975 V | 1.883 to 1.914 V | 1.884 to 1.914 V | 1.883 to 1.914 V | schematic | met |
 | Whole macro from power-up, VOUT/VIN with PGOOD high | at least 1.80 | 1.943 | 1.933 | 1.946 | extracted core | met |
-| Test count against the restart-to-PGOOD time | at most 2 cycles | 0.99 | 0.12 | 0.14 | extracted core | met |
+| Test count against the restart-to-PGOOD time, TEST on a settled pump | at most 2 cycles | 1.00 | 0.13 | 0.15 | extracted core | met |
 | Model VOUT at 50 uA against the transistors | at most 15 mV | 0.01 mV | 0.02 mV | 0.00 mV | model against extracted core | met |
-| Model open-circuit VOUT/VIN (own row) | at least 1.95 | 1.992 | 1.991 | 1.989 | model | met |
-| Model output resistance (own row) | at most 3420 ohm | 1118 ohm | 1249 ohm | 1068 ohm | model | met |
-| Input power at 50 uA, with the test logic | at most 0.6 mW | 0.244 mW |  |  | extracted core, routed logic | met |
-| Efficiency at 50 uA, with the test logic (own row) | at least 0.50 | 0.477 |  |  | extracted core, routed logic | open |
+| Model open-circuit VOUT/VIN (own row, model_open bench) | at least 1.95 | 1.992 | 1.991 | 1.989 | model | met |
+| Model output resistance (own row) | at most 3420 ohm | 1118 ohm | 1248 ohm | 1068 ohm | model | met |
+| Input power at 50 uA, with the test logic | at most 0.6 mW | 0.247 mW |  |  | extracted core, routed logic | met |
+| Efficiency at 50 uA, with the test logic (own row) | at least 0.50 | 0.473 |  |  | extracted core, routed logic | open |
 | Logic bench, failed checks and unknown outputs | 0 | 0 | | | Icarus, RTL and model | met |
-| Logic setup slack, slow and fast Liberty with 5% derate | at least 0 | 6.235 ns | | | routed logic | met |
-| Logic hold slack, slow and fast Liberty with 5% derate | at least 0 | 0.057 ns | | | routed logic | met |
+| Logic setup slack, slow and fast Liberty with 5% derate | at least 0 | 6.273 ns | | | routed logic | met |
+| Logic hold slack, slow and fast Liberty with 5% derate | at least 0 | 0.060 ns | | | routed logic | met |
 | Logic routing violations | 0 | 0 | | | routed logic | met |
 
-The project's own rows hold the device stress. The lv figure is the largest gate-source, gate-drain or drain-source voltage of the pump core's lv devices. The forward figure is the largest forward bias of any p+ to n-well or n+ to substrate junction of the macro (the pump core, the VDRV and VIN wells of the gate clocks and drivers, the soft start, PARK, the pull-up's switch, shifter, well and delay stage, and the clock gates). The reverse figure is the largest reverse bias of any n+ or n-well to the substrate, held to the 12 V junction breakdown (BVNPW and BVPNW) of the SG13G2 Process Specification, section 2, Process Control Parameters. The droop is the largest fall of VOUT below VIN while pump_en is high.
+The project's own rows hold the device stress. The pump-core lv figure is the largest gate-source, gate-drain or drain-source voltage of the pump core's lv devices. The cells' lv figure is the largest span of the nodes of each group of lv devices outside the core (both gate clock generators, both plate drivers, the soft start, the pull-up's lv stages, and the detector in groups that keep each trigger's two inner nodes apart), which bounds every terminal pair there. The forward figure is the largest forward bias of any p+ to n-well or n+ to substrate junction of the macro. The reverse figure is the largest reverse bias of any n+ or n-well to the substrate, held to the 12 V junction breakdown (BVNPW and BVPNW) of the SG13G2 Process Specification, section 2, Process Control Parameters. The droop is the largest fall of VOUT below VIN while pump_en is high.
 
-| Row | Limit | tt | slow | fast | View | Status |
-|---|---|---|---|---|---|---|
-| lv stress, settled at 50 uA | at most 1.32 V | 1.19 V | 1.13 V | 1.25 V | extracted core | met |
-| lv stress, settled with skew | at most 1.32 V | 1.22 V | 1.17 V | 1.28 V | extracted core | met |
-| lv stress in start-up | at most 1.65 V | 1.42 V | 1.35 V | 1.40 V | extracted core | met |
-| lv stress from power-up | at most 1.65 V | 1.32 V | 1.26 V | 1.38 V | extracted core | met |
-| lv stress through a test restart | at most 1.65 V | 1.43 V | 1.36 V | 1.43 V | extracted core | met |
-| lv stress in a reset of a running pump, both phases | at most 1.65 V | 1.20 V | 1.15 V | 1.25 V | extracted core | met |
-| Forward bias in start-up | at most 0.4 V | 0.254 V | 0.240 V | 0.347 V | extracted core | met |
-| Forward bias in start-up, held to 0.3 V | at most 0.3 V | 0.254 V | 0.240 V | 0.347 V | extracted core | open |
-| Forward bias from power-up | at most 0.4 V | 0.239 V | 0.241 V | 0.334 V | extracted core | met |
-| Forward bias from power-up, held to 0.3 V | at most 0.3 V | 0.239 V | 0.241 V | 0.334 V | extracted core | open |
-| Forward bias through a test restart | at most 0.4 V | 0.248 V | 0.322 V | 0.346 V | extracted core | met |
-| Forward bias through a test restart, held to 0.3 V | at most 0.3 V | 0.248 V | 0.322 V | 0.346 V | extracted core | open |
-| Forward bias in a reset of a running pump, both phases | at most 0.3 V | 0.165 V | 0.284 V | 0.188 V | extracted core | met |
-| Droop after the release, start-up | at most 100 mV | 45.0 mV | 53.1 mV | 40.9 mV | extracted core | met |
-| Droop from power-up | at most 100 mV | 23.7 mV | 27.0 mV | 21.8 mV | extracted core | met |
-| Droop through power-up and a test restart | at most 100 mV | 84.5 mV | 27.0 mV | 47.4 mV | extracted core | met |
-| Reverse bias at 50 uA | at most 12 V | 2.46 V | 2.36 V | 2.56 V | extracted core | met |
-| Reverse bias in start-up | at most 12 V | 2.46 V | 2.35 V | 2.56 V | extracted core | met |
-| Reverse bias from power-up | at most 12 V | 2.45 V | 2.35 V | 2.56 V | extracted core | met |
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| lv, pump core, settled at 50 uA | at most 1.32 V | 1.19 V | 1.13 V | 1.25 V | met |
+| lv, cells, settled at 50 uA | at most 1.32 V | 1.281 V | 1.252 V | 1.323 V | open |
+| lv, pump core, settled with skew | at most 1.32 V | 1.22 V | 1.17 V | 1.28 V | met |
+| lv, cells, settled with skew | at most 1.32 V | 1.292 V | 1.253 V | 1.335 V | open |
+| lv, pump core / cells, start-up | at most 1.65 V | 1.42 / 1.35 V | 1.35 / 1.31 V | 1.40 / 1.37 V | met |
+| lv, pump core / cells, from power-up | at most 1.65 V | 1.32 / 2.62 V | 1.27 / 2.41 V | 1.39 / 2.60 V | met / open |
+| lv, pump core / cells, test restart from a settled pump | at most 1.65 V | 1.43 / 1.35 V | 1.36 / 1.32 V | 1.43 / 1.37 V | met |
+| lv, pump core / cells, power-up and early test entry | at most 1.65 V | 1.43 / 4.51 V | 1.36 / 4.93 V | 1.43 / 4.00 V | met / open |
+| lv, pump core / cells, reset of a running pump, both phases | at most 1.65 V | 1.20 / 1.33 V | 1.15 / 1.32 V | 1.25 / 1.35 V | met |
+| Forward bias in start-up | at most 0.4 V | 0.254 V | 0.216 V | 0.348 V | met |
+| Forward bias in start-up, held to 0.3 V | at most 0.3 V | 0.254 V | 0.216 V | 0.348 V | open |
+| Forward bias from power-up (0.4 V, and 0.3 V open) | at most 0.4 V | 0.238 V | 0.223 V | 0.334 V | met |
+| Forward bias, test restart from a settled pump (0.4 V, and 0.3 V open) | at most 0.4 V | 0.248 V | 0.322 V | 0.346 V | met |
+| Forward bias, power-up and early test entry (0.4 V, and 0.3 V open) | at most 0.4 V | 0.248 V | 0.322 V | 0.346 V | met |
+| Forward bias in a reset of a running pump, both phases | at most 0.3 V | 0.158 V | 0.284 V | 0.159 V | met |
+| Droop after the release, start-up | at most 100 mV | 44.9 mV | 52.9 mV | 40.8 mV | met |
+| Droop from power-up | at most 100 mV | 23.7 mV | 26.9 mV | 21.8 mV | met |
+| Droop, test restart from a settled pump | at most 100 mV | 23.7 mV | 26.9 mV | 21.8 mV | met |
+| Droop, power-up and early test entry | at most 100 mV | 84.5 mV | 26.9 mV | 47.2 mV | met |
+| Reverse bias at 50 uA, in start-up and from power-up | at most 12 V | 2.46 V | 2.36 V | 2.56 V | met |
 
-The circuit freeze added these own rows: the PGOOD hysteresis, the efficiency above, and the clock loss with its detector. Each clock-loss row holds at every number of missing cycles.
+The test entry, the detector, the pull-up's hold, the clock loss and PGOOD's hysteresis are held by these own rows. The clock-loss rows hold at every number of missing cycles (4, 8, 16, 32 and 2 us with both clocks stopped low, and 8 with both stopped high or CLKIN2 alone stopped low), the worst of which is given.
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
 | PGOOD hysteresis, mean and 3 sigma of 40 samples | 10 to 25 mV | 14.2 to 16.0 mV | 14.1 to 16.3 mV | 13.8 to 15.9 mV | schematic | met |
-| Clock loss, forward bias | at most 0.4 V | 0.254 V | 0.321 V | 0.343 V | extracted core | met |
-| Clock loss, forward bias held to 0.3 V | at most 0.3 V | 0.254 V | 0.321 V | 0.343 V | extracted core | open |
-| Clock loss, lv stress | at most 1.65 V | 1.41 V | 1.34 V | 1.40 V | extracted core | met |
-| Clock loss, fall of VOUT below VIN | at most 100 mV | 45.1 mV | 53.2 mV | 41.1 mV | extracted core | met |
-| Clock loss, PGOOD high again after the clocks return | at most 2 us | 2.34 us | 2.67 us | 2.01 us | extracted core | open |
-| Clock loss, detector output while the clocks are missing | -0.1 to 0.1 V | -0.025 V | -0.033 V | -0.019 V | extracted core | met |
-| Detector output with the clocks running, load run | at least 1.0 V | 1.198 V | 1.138 V | 1.257 V | extracted core | met |
-| Detector output with the clocks running, skew runs | at least 1.0 V | 1.198 V | 1.138 V | 1.257 V | extracted core | met |
+| PGOOD at the TEST edge, settled pump | at least 1.0 V | 1.200 V | 1.140 V | 1.260 V | extracted core | met |
+| Pass and stuck bits, TEST on a settled pump | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | extracted core | met |
+| Test count, early test entry | at most 2 cycles | 0.99 | 0.12 | 0.14 | extracted core | met |
+| Pass and stuck bits, early test entry | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | extracted core | met |
+| Detector, a clock's last edge to the reset, 10 stop cases | 110 to 150 ns | 136.0 to 136.8 ns | 143.2 to 144.3 ns | 116.8 to 117.8 ns | schematic | met |
+| Detector, narrowest reset with returns swept to 5 ps | at least 10 ns | 33.9 ns | 39.1 ns | 27.5 ns | schematic | met |
+| Detector output over VIN, 4 and 8 missed cycles | at least 0.9, at most 0.1 | 1.00, -0.002 | 1.00, -0.006 | 1.00, -0.001 | schematic | met |
+| Detector supply current, clocks running | at most 5 uA | 3.23 uA | 2.55 uA | 4.27 uA | schematic | met |
+| Pull-up switch gate at a reset during the hold, at 100, 140 and 180 ns | at most 0.1 V | 0.09 mV | 0.07 mV | 0.64 mV | extracted core | met |
+| VPUMP dip at a reset during the hold | at most 10 mV | 1.5 mV | 2.7 mV | 60.8 mV | extracted core | open |
+| Clock loss, forward bias | at most 0.4 V | 0.254 V | 0.320 V | 0.343 V | extracted core | met |
+| Clock loss, forward bias held to 0.3 V | at most 0.3 V | 0.254 V | 0.320 V | 0.343 V | extracted core | open |
+| Clock loss, lv, pump core | at most 1.65 V | 1.41 V | 1.34 V | 1.40 V | extracted core | met |
+| Clock loss, lv, cells | at most 1.65 V | 1.60 V | 1.45 V | 1.75 V | extracted core | open |
+| Clock loss, fall of VOUT below VIN | at most 100 mV | 44.9 mV | 53.0 mV | 40.9 mV | extracted core | met |
+| Clock loss, detector output while the clocks are missing | -0.1 to 0.1 V | -0.003 V | -0.008 V | -0.001 V | extracted core | met |
+| Clock loss, PGOOD high again after the clocks return | at most 2 us | 2.40 us | 2.73 us | 2.07 us | extracted core | open |
+| Detector output with the clocks running, load and skew runs | at least 1.0 V | 1.198 V | 1.138 V | 1.257 V | extracted core | met |
 
-| Clocks missing | Forward bias, tt / slow / fast | PGOOD again, tt / slow / fast | Fall below VIN, tt / slow / fast |
+At 4 missing cycles the detector does not fire and the pump runs on. From 8 cycles on it resets the logic, and the restart is the same for every dropout. With both clocks stopped high, or CLKIN2 alone stopped low, for 8 cycles, the forward bias was at most 0.284 V, the pump core's lv at most 1.25 V and the fall below VIN at most 51.2 mV. The count in test mode read 51, 66 and 34 cycles at tt, slow and fast for both entries, and 73 is the pass limit. The efficiency at 50 uA was 0.473 at tt.
+
+The output-noise rows (an estimate, see Output noise) are all met, in the noise bench with the extracted core:
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| VOUT density at 1, 10 and 100 MHz | at most 3.8 nV/rtHz | 1.18, 0.86, 0.14 | 1.11, 0.80, 0.13 | 1.49, 0.98, 0.18 |
+| VOUT, 1 kHz to 1 GHz (an upper bound) | at most 121 uV rms | 82.5 uV | 85.1 uV | 84.0 uV |
+| Current through each pF at 10 and 100 MHz | at most 5600 fA/rtHz | 53.9, 85.0 | 50.2, 79.6 | 61.7, 110.7 |
+| Current through each pF, 1 kHz to 1 GHz | at most 178 nA | 2.81 nA | 2.63 nA | 3.63 nA |
+
+The whole run on 8 cores took 2920 s (49 minutes) from a fresh clone with an empty HOME, over the specification's 30 minutes and the 35 minutes aimed at, though the circuit now runs 21 clock-loss cases instead of 15 and six new benches. Each transient steps at 200 ps instead of 20 ps, which took about half the CPU of each bench (design notes, benches). The tests (2.3 minutes in a development run) and the sign-off of the drawn core run beside the main sign-off, and the five planted faults took 401 s at its end. The wall time of each single-thread run in that run, with eight sharing the cores, was:
+
+| Bench | Runs | Each, mean | All |
 |---|---|---|---|
-| 4 cycles | 0.133 V / 0.150 V / 0.122 V | 0.00 us / 0.00 us / 0.00 us | 0.0 mV / 0.0 mV / 0.0 mV |
-| 8 cycles | 0.254 V / 0.321 V / 0.343 V | 2.34 us / 2.67 us / 2.01 us | 45.0 mV / 53.2 mV / 40.9 mV |
-| 16 cycles | 0.254 V / 0.318 V / 0.343 V | 2.34 us / 2.67 us / 2.01 us | 45.0 mV / 53.2 mV / 40.9 mV |
-| 32 cycles | 0.254 V / 0.312 V / 0.343 V | 2.34 us / 2.67 us / 2.01 us | 45.0 mV / 53.2 mV / 41.1 mV |
-| 2 us | 0.254 V / 0.298 V / 0.343 V | 2.34 us / 2.67 us / 2.01 us | 45.1 mV / 53.2 mV / 41.1 mV |
+| clockloss | 21 | 414 s | 8,697 s |
+| testmode_early | 3 | 776 s | 2,328 s |
+| testmode | 3 | 506 s | 1,519 s |
+| function | 3 | 437 s | 1,312 s |
+| skew | 6 | 203 s | 1,219 s |
+| startup | 3 | 298 s | 895 s |
+| model | 3 | 290 s | 869 s |
+| restart | 6 | 101 s | 605 s |
+| load (analog and logic decks side by side) | 3 | 173 s | 519 s |
+| clkdet | 3 | 128 s | 384 s |
+| hold_reset | 9 | 28 s | 253 s |
+| pgood | 120 | 1.5 s | 177 s |
+| noise | 3 | 53 s | 159 s |
+| model_open | 3 | 45 s | 136 s |
+| flow (eight threads) | 1 | 104 s | 104 s |
 
-At 4 missing cycles the detector does not fire and the pump runs on. From 8 cycles on it resets the logic, and the restart is the same for every dropout, so the figures barely move with its length. The count in test mode read 51, 66 and 34 cycles at tt, slow and fast, against 50.0, 65.9 and 33.9 cycles measured from the restart to the PGOOD rise, and 73 is the pass limit. The input power at slow and fast was 0.221 and 0.278 mW, of which the test logic drew 12.7, 11.2 and 17.8 uW at tt, slow and fast (in RUN, with its clock gated). The efficiency at 50 uA was 0.477, 0.500 and 0.442.
-
-The freeze moved every locked row, mostly through the lighter plate drivers. Before is the CI run of the tree before the freeze, and after is the run above.
-
-| Row | Limit | Before, tt / slow / fast | Smallest margin before | After, tt / slow / fast | Smallest margin after |
-|---|---|---|---|---|---|
-| Filtered ripple | at most 8 mV | 0.56 / 0.63 / 0.81 | 7.19 mV | 0.47 / 0.53 / 0.70 | 7.30 mV |
-| VOUT/VIN at 50 uA | at least 1.8 | 1.949 / 1.941 / 1.950 | 0.141 | 1.945 / 1.937 / 1.947 | 0.137 |
-| VOUT/VIN with skew | at least 1.95 | 1.991 / 1.990 / 1.988 | 0.038 | 1.991 / 1.991 / 1.989 | 0.039 |
-| Start-up | at most 2 us | 0.90 / 1.11 / 0.62 | 0.89 us | 0.92 / 1.14 / 0.64 | 0.86 us |
-| Input power (tt) | at most 0.6 mW | 0.314 | 0.286 mW | 0.244 | 0.356 mW |
-| PGOOD rising trip | 1.825 to 1.975 V | 1.884 to 1.915 V | 59 mV | 1.883 to 1.914 V | 58 mV |
-| VOUT/VIN from power-up | at least 1.8 | 1.947 / 1.938 / 1.949 | 0.138 | 1.943 / 1.933 / 1.946 | 0.133 |
-| Test count error | at most 2 cycles | 0.69 / 0.10 / 0.40 | 1.31 cycles | 0.99 / 0.12 / 0.14 | 1.01 cycles |
-| Model VOUT error | at most 15 mV | 0.02 / 0.04 / 0.02 | 14.96 mV | 0.01 / 0.02 / 0.00 | 14.98 mV |
-
-The last whole CI run, from a fresh clone with an empty HOME, took 3431 s on 8 cores (about 57 minutes) and failed only on the test-mode run's length at slow, mended since as above. It is longer than the 50 minutes aimed at: the 15 clock-loss runs of 7 to 11 minutes each start only after the other benches, and the pump fault reruns the whole model bench at the end. The run of `signoff/curb.toml` ends `SIGNOFF OPEN`, with every failure listed in `signoff/pending` (see Open items), and the run of `signoff/curb_core.toml` ends `SIGNOFF PASS`. Four planted faults are caught: a divider tap moved one unit (row pgood_trip), a pump-node wire load entered as 1.5 pF instead of 15 fF (row model_open_ratio), the pass limit compared with < instead of <= (row logic_bench), and a via left out of the Msn gates in the layout script (LVS of `signoff/curb_core.toml`).
+The clock-loss runs are 45% of the whole, and each spends most of its time on the 64-cycle pull and the soft start after the clocks return. A shorter pull after a pre-charged start, which the supply's edges call for anyway, is the next cut.
 
 ## Layout
 
@@ -145,7 +163,7 @@ The macro is planned before the circuit is frozen, so that no drawn cell has to 
 | curb_pullup | hv switch, shifter and well switches in their own n-well and p+ ring | 50 x 40 um | 2,000 um2 | output section, at the VPUMP end of Rf |
 | curb_divider | 19 rhigh units and the foot resistor in one row, a dummy at each end | 92 x 104 um | 9,600 um2 | output section, 50 um or more from any plate driver |
 | curb_cmp | 5T OTA and inverters in a substrate ring | 45 x 50 um | 2,300 um2 | beside the divider, at the logic's end |
-| curb_testctl | routed test logic, 171 cells | 126.2 x 126.2 um | 15,900 um2 | logic edge, at the comparator's end |
+| curb_testctl | routed test logic, 188 cells | 126.2 x 126.2 um | 15,900 um2 | logic edge, at the comparator's end |
 
 The cells add up to 148,300 um2 as rectangles. With the rings, the straps of the star ground and the gaps between sections, about 12% more, the macro comes to about 166,000 um2, or about 408 by 408 um. That is past the 150,000 um2 at which the floorplan calls for a smaller Cf, but Cf stays at 60 pF: at 40 pF (16 units, 184 x 228 um, about 149,000 um2 for the macro) the first gate-clock edges after a power-up pulled VOUT 108.9 mV below VIN at tt, against the 100 mV droop row (design notes, output filter). The 16,000 um2 above 150,000 must come from the drawing, for example from tighter rings and gaps than the 12% assumed here, and the macro's area is an open item. Note that 166,000 um2 also passes the 160,000 um2 that the top cell will be held to.
 
@@ -234,10 +252,11 @@ The benches simulate the extracted pump core and flying capacitors inside the sc
 | load, skew | converged operating point near the settled output, both halves in pre-charge | 50 uA, or the divider alone with CLKIN2 1 ns early and late |
 | startup | converged operating point of the parked pump that the pull leaves | the pull-up's release and the soft start at 50 uA |
 | restart | converged operating point of the running pump | a reset in either half's transfer phase |
+| hold_reset | converged operating point of the parked pump | PULL_EN released, pump_en raised, and a reset 100, 140 or 180 ns later, inside the soft start's hold |
 | function | every node at 0 V | VIN ramped with the logic co-simulated, through reset to PGOOD |
 | testmode | converged operating point near the settled output, logic in RUN, PGOOD high | TEST raised after five cycles, the test pull, the restart and the SDO frame |
 | testmode_early | every node at 0 V | power-up, then TEST raised at 2.5 us, while the start-up still runs at tt and slow |
-| clockloss | as testmode | 15 cycles, both clocks stopped low for 4, 8, 16 or 32 cycles or 2 us, then 3 us of restart |
+| clockloss | as testmode | 15 cycles, both clocks stopped low for 4, 8, 16 or 32 cycles or 2 us, then 3 us of restart; and both clocks stopped high, or CLKIN2 alone stopped low, for 8 cycles, then 0.5 us |
 | clkdet | converged operating point of the detector alone at 'clock present' | each clock alone and both stopped low, high and at mid-rail, dropouts of 4 and 8 cycles, and returns swept across the detection time |
 | noise | a 0.5 us settling run of the load bench's circuit, then one operating point a clock phase | .noise of VOUT about each frozen phase |
 | pgood | DC | sweeps of the divider and comparator up and down, 40 mismatch samples |
@@ -267,16 +286,16 @@ The model bench (`benches/model/model.tcl`, a command bench of `signoff/curb.tom
 | START_DELAY, TAU_START | 0.622 us, 97 ns | 0.813 us, 106 ns | 0.399 us, 76 ns |
 | TRIP, TRIP_FALL | 1.8993 V, 1.8843 V | 1.8991 V, 1.8841 V | 1.8988 V, 1.8838 V |
 | CMP_DELAY (rising), falling delay printed only | 290 ns, 192 ns | 386 ns, 230 ns | 218 ns, 156 ns |
-| TAU_PULL | 114 ns | 120 ns | 92 ns |
+| TAU_PULL | 116 ns | 123 ns | 94 ns |
 | PGOOD after pump_en, model and transistors (a fit residual) | 1.005 us, 1.005 us | 1.330 us, 1.331 us | 0.676 us, 0.676 us |
 
 ## Test logic
 
-The logic bench (`benches/logic/run.tcl`, no corner) runs a self-checking Icarus testbench around `rtl/curb_test.sv` and the model: the power-up sequence, a TEST restart with its count and pass bit checked against the model's own start-up time, PGOOD stuck high, PGOOD that never rises, TEST dropped in each state, and a reset test that counts every unknown output. It also runs the 18 cases of `tests/logic`, which `make test` runs too. The last run had no failure in 168 checks and 18 cases. A case with a start-up time constant six times the slow corner's reads count 80 and pass 0, and a case at exactly the pass limit of 73 cycles reads pass 1.
+The logic bench (`benches/logic/run.tcl`, no corner) runs a self-checking Icarus testbench around `rtl/curb_test.sv` and the model: the power-up sequence, a TEST restart with its count and pass bit checked against the model's own start-up time, PGOOD stuck high, PGOOD that never rises, TEST dropped in each state, and a reset test that counts every unknown output. It also runs the 21 cases of `tests/logic`, which `make test` runs too, among them partial resets that leave pump_en low or pull_en high in RUN, one of them on the edge that sees TEST. The last run had no failure in 168 checks and 21 cases. A case with a start-up time constant six times the slow corner's reads count 80 and pass 0, and a case at exactly the pass limit of 73 cycles reads pass 1.
 
 `flow/run.tcl` runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) on the logic, with CORNERS = slow fast, the IHP settings for fanout, tracks and fill, a clock tree of buf_1 cells without latency balancing, and the constraints in `flow/curb_test.sdc`. It then times the routed design with OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner a session, with a 5% derate. The flow bench runs it in its own folder and prints the worst setup and hold slack and the routing violations. The report readers have their own tests (`tests/flow`).
 
-The sequencer's 18 flops take their clock through the kit's clock gate (sg13g2_lgcp_1), which opens only outside RUN or on an armed TEST request, and the synchronisers and the armed flag stay on the free clock. `make gates` runs the flow into build/flow and turns its routed netlist (171 cells) into SPICE on the kit's cell models. The load bench simulates it in a deck of its own, beside the analog deck and at the same corner, in RUN, the state that holds at the 50 uA operating point: every flop's latch is set by .ic from the routed netlist, and the bench fails unless pump_en, pull_en, DONE, SDO and the gated clock keep their RUN levels. Measured in RUN at tt, the logic drew 44.3 uW ungated, 24.9 uW gated with the stock clock tree and 12.7 uW with the buf_1 tree (development runs of the load bench's logic deck).
+The sequencer's 18 flops take their clock through the kit's clock gate (sg13g2_lgcp_1), which opens only outside RUN, on an armed TEST request, or when pump_en is low or pull_en high in RUN, and the synchronisers and the armed flag stay on the free clock. `make gates` runs the flow into build/flow and turns its routed netlist (188 cells) into SPICE on the kit's cell models. The load bench simulates it in a deck of its own, beside the analog deck and at the same corner, in RUN, the state that holds at the 50 uA operating point: every flop's latch is set by .ic from the routed netlist, and the bench fails unless pump_en, pull_en, DONE, SDO and the gated clock keep their RUN levels. Measured in RUN at tt, the logic drew 44.3 uW ungated, 24.9 uW gated with the stock clock tree and 12.7 uW with the buf_1 tree (development runs of the load bench's logic deck).
 
 ## Datasheet
 
@@ -288,10 +307,14 @@ The sequencer's 18 flops take their clock through the kit's clock gate (sg13g2_l
 
 | Item | Best figure | What stands in the way |
 |---|---|---|
-| load_efficiency, at least 0.50 at tt | 0.477 at tt | The 20/6 um plate driver that the droop after power-up needs leaves about 0.29 pF of fixed load a plate. A 9/2.4 um driver gave 0.503 but 103.8 mV of droop after power-up, and a 5/2 um driver about 0.50 but 106.9 mV at slow |
-| startup_fwd_tight, function_fwd_tight, testmode_fwd_tight, clockloss_fwd_tight, at most 0.3 V | startup 0.347 V at fast, function 0.334 V at fast, testmode 0.346 V at fast, clockloss 0.343 V at fast | At fast, the plate drivers wake near 0.75 V of VDRV and a whole VDRV swing lifts each pump node above VPUMP before Mp opens. At slow, the gate clocks stand above VDRV just after the enable of a restart that follows a pull. Three changes of the soft start left the first at 0.346 V or more. The 0.4 V rows hold meanwhile |
-| clockloss_pgood, at most 2 us | 2.34 us at tt, 2.67 us at slow, 2.01 us at fast | After the clocks return the logic runs its synchroniser, its 64-cycle pull and a gap, 1.34 us, before the soft start |
-| The macro's area (floorplan:area) | about 165,000 um2 estimated | Cf stays at 60 pF, because 40 pF failed the droop after power-up, so the area must come from the drawing |
-| Five review findings (review: rows) | | A runt reset when a dropout ends at the detection time, a clock stopped at mid-rail, the bench's single stop level, a reset during the start-up hold, and no lv probe on the pull-up's delay stage. Each has its proposed fix in the design review |
+| load_efficiency, at least 0.50 at tt | 0.473 at tt | The 20/6 um plate driver that the droop after power-up needs leaves about 0.29 pF of fixed load a plate, and the detector's input RC adds a little clock power. A 9/2.4 um driver gave 0.503 but 103.8 mV of droop after power-up, and a 5/2 um driver about 0.50 but 106.9 mV at slow |
+| startup_fwd_tight, function_fwd_tight, testmode_fwd_tight, testmode_early_fwd_tight, clockloss_fwd_tight, at most 0.3 V | 0.348, 0.334, 0.346, 0.346 and 0.343 V at fast, and 0.322 V at slow in both test entries | At fast, the plate drivers wake near 0.75 V of VDRV and a whole VDRV swing lifts each pump node above VPUMP before Mp opens. At slow, the gate clocks stand above VDRV just after the enable of a restart that follows a pull, in both test entries. The 0.4 V rows hold meanwhile |
+| clockloss_pgood, at most 2 us | 2.40 us at tt, 2.73 us at slow, 2.07 us at fast | After the clocks return the reset is held about 70 ns, and the logic runs its synchroniser, its 64-cycle pull and a gap before the soft start |
+| hold_reset_dip, at most 10 mV | 60.8 mV at fast | The switch stays on, but the park drops both plates while each Mp is still on, so the fix is in the park order |
+| load_lv_cells and skew_lv_cells, at most 1.32 V | 1.323 and 1.335 V at fast | CLKP stands above VDRV across the park NMOS of each gate clock generator |
+| function_lv_cells and testmode_early_lv_cells, at most 1.65 V | 2.41 to 4.93 V | The pull-up's delay_m drifts far below ground while VIN ramps from 0, which a long PMOS with an open drain also does alone in the model |
+| clockloss_lv_cells and clockloss_levels_lv_cells, at most 1.65 V | 1.75 V at fast | A returning clock's clear kicks the detector's comparator outputs below ground |
+| Review findings (review: rows) | | A test request during the start-up hold opens the pull-up switch for a cycle, the detector's timing at the MIM's high corner and under mismatch, and the detector's comparator outputs below ground. Each has its proposed fix in the design review |
+| The macro's area (floorplan:area) | about 166,000 um2 estimated | Cf stays at 60 pF, because 40 pF failed the droop after power-up, so the area must come from the drawing |
 
 The rest of the macro, outside the pump core and flying capacitors, is not drawn yet.
