@@ -228,30 +228,30 @@ All figures are from the sign-off run described at the end of this datasheet. Th
      - model bench, schematic
    * - Pull to VIN, time constant
      - restart, 50 uA
-     - 92
-     - 114
-     - 120
+     - 94
+     - 116
+     - 123
      - ns
      - model bench, extracted core
    * - Input power
      - 50 uA, test logic included
-     - 0.221
-     - 0.244
-     - 0.278
+     - 0.223
+     - 0.247
+     - 0.281
      - mW
      - load, extracted core and routed logic
    * - Test logic share of the input power
      - 50 MHz, no test running
-     - 11.2
+     - 11.1
      - 12.7
-     - 17.8
+     - 17.9
      - uW
      - load, routed logic on the kit's cells
    * - Efficiency, VOUT times load current over input power
      - 50 uA
-     - 44.2
-     - 47.7
-     - 50.0
+     - 43.7
+     - 47.3
+     - 49.6
      - %
      - load, extracted core and routed logic
    * - Model VOUT against the transistors
@@ -264,7 +264,7 @@ All figures are from the sign-off run described at the end of this datasheet. Th
 
 The drop of VOUT with load is the output resistance of about 1 kohm, and its open-circuit value is about 1.99 VIN. In the real-number model (``rtl/curb_model.sv``) the settled output is VOUT = VOUT_OPEN * VIN / VIN_FIT - ROUT * ILOAD, and the ripple is RIPPLE_OPEN + RIPPLE_SLOPE * ILOAD. After the pump enable, VOUT stays at VIN for START_DELAY (0.40 to 0.81 us) and then settles with TAU_START (76 to 106 ns). The model's VOUT at 50 uA agrees with the transistors within 0.02 mV at every corner, against the specification's 15 mV.
 
-No lv device sees more than 1.28 V in steady operation or 1.43 V in start-up, power-up, test restart, reset and clock loss, against 1.32 V and 1.65 V. No junction is forward-biased by more than 0.347 V, and no junction to the substrate is reverse-biased by more than 2.56 V, against the 12 V breakdown of the SG13G2 Process Specification, section 2.
+In the pump core no lv device sees more than 1.28 V in steady operation or 1.43 V in start-up, power-up, test restart, reset and clock loss, against 1.32 V and 1.65 V. Outside the core, three cases still exceed those limits and are open items: CLKP puts 1.323 V (1.335 V with skew) across each gate clock generator's park NMOS in steady operation at fast, a returning clock after a clock loss kicks the detector's comparator outputs below ground (1.75 V at fast), and the pull-up's delay stage reads up to 4.9 V while VIN ramps from 0, from a node between two off PMOS that the model lets drift far below ground. No junction is forward-biased by more than 0.348 V, and no junction to the substrate is reverse-biased by more than 2.56 V, against the 12 V breakdown of the SG13G2 Process Specification, section 2.
 
 The corners are:
 
@@ -361,9 +361,9 @@ RST_N low parks the pump at once, whatever the clocks are doing, and the pull-up
 
 A clock-loss detector watches both input clocks. When either clock stays high, low or anywhere between (mid-rail included) for 117 to 144 ns after its last edge (six to seven cycles, in the clkdet bench at the three corners, and 114 to 146 ns at the crossings of process and temperature), it resets the logic as RST_N would: the pump parks and the pull-up turns on at once, without a clock. The timing comes from a resistor and a capacitor, so it holds over process, supply and temperature. A fired reset lasts at least 27 ns even when the clocks return just as it fires (17.7 ns at ff, -40 C and 1.26 V), and about 74 to 81 ns past the clocks' return after eight missed cycles, so every flop of the logic sees it. The logic then runs its whole sequence from the pull, so the pump never restarts on a half-charged rail. A dropout of four cycles or less passes without a reset. You need not take RST_N low before the clocks stop. The detector draws 2.6 to 4.3 uA. Each clock input drives about 10 fF behind about 16 kohm in the detector, beside the control generator's input. A clock input parked near mid-rail draws up to 30 uA through the detector's input trigger for as long as it stays there, so drive both clock inputs to a logic level when your clock source is off.
 
-The clock-loss bench of the sign-off run stops both clocks low at 50 uA with RST_N high for 4, 8, 16 and 32 cycles and for 2 us:
+The clock-loss bench of the sign-off run stops both clocks low at 50 uA with RST_N high for 4, 8, 16 and 32 cycles and for 2 us, and for 8 cycles both clocks high and CLKIN2 alone low:
 
-.. list-table:: Clock loss at 50 uA, both clocks stopped low
+.. list-table:: Clock loss at 50 uA
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -376,31 +376,31 @@ The clock-loss bench of the sign-off run stops both clocks low at 50 uA with RST
      - 1.20 V (no reset)
      - 1.26 V (no reset)
    * - Detector output at 8 missed cycles and more
-     - -0.033 V (reset)
-     - -0.025 V (reset)
-     - -0.019 V (reset)
+     - -0.008 V (reset)
+     - -0.003 V (reset)
+     - -0.001 V (reset)
    * - Lowest VOUT, 8 missed cycles and more
      - 1.087 V
      - 1.155 V
      - 1.219 V
    * - Largest fall of VOUT below VIN
-     - 53.2 mV
-     - 45.1 mV
-     - 41.1 mV
+     - 53.0 mV
+     - 44.9 mV
+     - 40.9 mV
    * - Largest forward bias
-     - 0.321 V
+     - 0.320 V
      - 0.254 V
      - 0.343 V
-   * - Largest lv device voltage
+   * - Largest lv voltage in the pump core
      - 1.34 V
      - 1.41 V
      - 1.40 V
    * - PGOOD high again after the clocks return, 8 missed cycles and more
-     - 2.67 us
-     - 2.34 us
-     - 2.01 us
+     - 2.73 us
+     - 2.40 us
+     - 2.07 us
 
-PGOOD comes back 2.34, 2.67 and 2.01 us after the clocks return at tt, slow and fast, which is longer than the 2 us aimed at, because the logic runs its synchroniser and its whole 64-cycle pull before the soft start. This is an open item.
+PGOOD comes back 2.40, 2.73 and 2.07 us after the clocks return at tt, slow and fast, which is longer than the 2 us aimed at, because the reset is held about 70 ns and the logic then runs its synchroniser and its whole 64-cycle pull before the soft start. This is an open item, and so is the 1.75 V that a returning clock puts on the detector's comparators at fast.
 
 PGOOD has no filter. Take it through a synchroniser before your own logic uses it.
 
@@ -491,7 +491,7 @@ The test logic runs on CLKIN1 at 50 MHz. It was put through the kit's stock Open
 How the figures were made
 -------------------------
 
-Every figure above comes from one sign-off run, ``signoff run signoff/curb.toml``, as ``bash .ci/run`` makes it in a fresh clone (report ``build/signoff/curb/report.json``), unless it names another run. The test-mode figures at slow and the logic's slack come from ``signoff sim`` of those benches on the tree that holds this datasheet, after the test-mode run was lengthened to 5.7 us and the pass limit set to 73 cycles. Its benches are:
+Every figure above comes from one sign-off run, ``signoff run signoff/curb.toml``, as ``bash .ci/run`` makes it in a fresh clone (report ``build/signoff/curb/report.json``), unless it names another run. Every transient steps at 200 ps. Its benches are:
 
 .. list-table::
    :header-rows: 1
@@ -509,15 +509,23 @@ Every figure above comes from one sign-off run, ``signoff run signoff/curb.toml`
      - DC sweeps of the divider and comparator, up and then down, with 40 mismatch samples at each corner
    * - restart
      - A reset on a running pump at 50 uA, in either half's transfer phase
+   * - hold_reset
+     - A reset during the soft start's hold of the pull-up, at 100, 140 and 180 ns after the pump enable
    * - clockloss
-     - Both clocks stopped for 4, 8, 16 and 32 cycles and for 2 us with RST_N high at 50 uA, from a settled pump with the logic co-simulated in its running state, and 3 us after the clocks return
+     - Both clocks stopped low for 4, 8, 16 and 32 cycles and for 2 us with RST_N high at 50 uA, from a settled pump with the logic co-simulated in its running state, and 3 us after the clocks return; and both clocks stopped high, and CLKIN2 alone stopped low, for 8 cycles
+   * - clkdet
+     - The clock-loss detector alone with the logic's reset input as its load: each clock alone and both stopped low, high and at mid-rail, dropouts of 4 and 8 cycles, and returns swept across the detection time
    * - function
      - The whole macro from a VIN ramp, with the logic co-simulated
    * - testmode
-     - The whole macro through power-up and one TEST sequence, with the logic co-simulated
-   * - model
-     - Block runs at 0 and 100 uA, a start-up, a pull and a comparator sweep, the model fitted and run in Icarus at 50 uA, and the transistors at 50 uA
+     - TEST raised on a settled pump with PGOOD high, with the logic co-simulated, through the test and its SDO frame
+   * - testmode_early
+     - The whole macro through power-up, with TEST raised during the start-up
+   * - noise, resnoise
+     - .noise of VOUT about each frozen clock phase of the settled pump at 50 uA, and the resistor models against 4kT/R
+   * - model, model_open
+     - Block runs at 0 and 100 uA, a start-up, a pull and a comparator sweep, the model fitted and run in Icarus at 50 uA, and the transistors at 50 uA; and the open-circuit output alone
    * - logic, flow
      - The logic's Icarus testbench around the model, and the stock OpenROAD flow with timing at the slow and fast Liberty corners
 
-In the flow bench of the committed tree the routed test logic had 6.235 ns of setup slack and 0.057 ns of hold slack with a 5% derate, no routing violation, and no failure in its 168 checks around the model and 18 cases of its own. The curves come from ``make curves`` on the circuit before the freeze.
+In the flow bench of that run the routed test logic had 6.273 ns of setup slack and 0.060 ns of hold slack with a 5% derate and no routing violation, and the logic bench had no failure in its 168 checks around the model and 21 cases of its own. The curves come from ``make curves`` on the circuit before the freeze.
