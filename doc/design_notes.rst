@@ -429,3 +429,5 @@ Whole run twice the specification's 30 minutes
         - 11 s, 4 s and 15 s, 7 s
 
    The restart bench's forward bias at tt is the only figure that moved by more than 2 mV, and it grew (0.165 to 0.171 V, on the substrate probes of the parked drivers), so the coarser step errs on the safe side there. The pgood bench is a DC sweep and the noise, detector and pull-up hold benches chose their own steps by the same kind of comparison (100 ps, 100 ps and as their headers give).
+
+   The next whole run, with the new detector, pull-up and lv probes, six more clock-loss cases and six new benches, took 2920 s on 8 cores, still past the 35 minutes aimed at. Its clock-loss runs took 45% of the run time (8,697 s of 19,176 s), most of it the 64-cycle pull and soft start after the clocks return, so a shorter pull after a pre-charged start is the next cut.
