@@ -208,7 +208,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SI
 | `flow/` | The stock OpenROAD flow of the test logic: settings, constraints, timing and the routed netlist's conversion to SPICE |
 | `layout/` | The layout script of the pump core and flying capacitors, and the script of its picture |
 | `rules/` | The project's own LU.b and wide-metal spacing scripts |
-| `benches/` | ngspice decks that `signoff` runs, with their shared stimulus, reset, stress, droop and clock-loss measurements, the pgood bench's trip reader, the clock-loss bench with its running-state logic, and the command benches `load`, `model` and `logic` |
+| `benches/` | ngspice decks that `signoff` runs, with their shared stimulus, reset, stress, droop, clock-loss and tester read-out measurements, the pgood bench's trip reader, the clock-loss bench with its running-state logic, the detector's bench (`clkdet/`), and the command benches `load`, `model`, `model_open`, `noise` and `logic` |
 | `sweeps/` | Runs too long for CI: the clock loss and the crossings |
 | `tests/` | Tests of the schematics, the logic, the flow's report readers, the model fit and the measurements, planted faults and test inputs |
 | `signoff/` | The sign-off configurations, the copy of the locked limits and the list of open items |
