@@ -25,7 +25,7 @@ RST_N  --->|  clkdet   |<-- CLKIN1, CLKIN2
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/curb.toml` in `bash .ci/run` on a fresh clone with an empty HOME (report build/signoff/curb/report.json), on the tree before the resistor noise rows were given their reason, unless the row names another run. That run ended `SIGNOFF FAIL` only because those two rows lacked the reason that a deck without a supply needs. `signoff sim signoff/curb.toml resnoise` on the committed tree met both at every corner (1.000 of 4kT/R at -40, 27 and 105 C). The pump core (curb_pump_core) and the flying capacitors (curb_flycap) are drawn, and every bench simulates their extracted netlist (capacitance only). The other blocks are simulated as transistors from their xschem netlists, with estimated wire loads, so signoff prints the rows as "met on the schematic". The pgood and clkdet benches hold no extracted cell. Open rows are listed in `signoff/pending` (see Open items).
+Every figure below comes from the run `signoff run signoff/curb.toml` in `bash .ci/run` on a fresh clone with an empty HOME (report build/signoff/curb/report.json), on the tree before the resistor noise rows were given their reason, unless the row names another run. That run ended `SIGNOFF FAIL` only because those two rows lacked the reason that a deck without a supply needs. `signoff sim signoff/curb.toml resnoise` on the committed tree met both at every corner (1.000 of 4kT/R at -40, 27 and 105 C). A second whole run of `bash .ci/run` on the final tree, also from a fresh clone with an empty HOME, exited 0 in 2849 s: `signoff/curb.toml` ended `SIGNOFF OPEN` with every failure listed in `signoff/pending`, both resistor noise rows met, the five planted faults caught, and `signoff/curb_core.toml` ended `SIGNOFF PASS`. The pump core (curb_pump_core) and the flying capacitors (curb_flycap) are drawn, and every bench simulates their extracted netlist (capacitance only). The other blocks are simulated as transistors from their xschem netlists, with estimated wire loads, so signoff prints the rows as "met on the schematic". The pgood and clkdet benches hold no extracted cell. Open rows are listed in `signoff/pending` (see Open items).
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
