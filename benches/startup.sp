@@ -1,9 +1,9 @@
-* CURB start-up bench: pull release and soft start at 50 uA, 3.0 us simulated
+* CURB start-up bench: pull release and soft start, 3.0 us simulated unless run_us is set
 * CPU: about 250 to 260 s a corner, one ngspice thread, measured in a whole sign-off run
 * The extracted core and the held pull-up raised it from about 180 s.
 
-.param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0
-.param stress_from=0 stress_to=3.0u
+.param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0 load_ua=50 run_us=3.0
+.param stress_from=0 stress_to={run_us*1u}
 * pre-charge gate level after a 64-cycle park, within 25 mV of VIN in the restart bench
 .param gn_parked={vdd}
 .include $ROOT/benches/curb_stimulus.inc
@@ -18,7 +18,7 @@ vpump_en pump_en_src 0 pwl(0 0 120n 0 120.1n {vdd})
 rpump_en pump_en_src pump_en 1k
 
 xdut vin 0 vout clkin1 clkin2 vref pump_en pull_en pgood rst_n rst_logic_n curb_analog
-iload vout 0 50u
+iload vout 0 {load_ua*1u}
 
 .include $ROOT/benches/curb_reset.inc
 .include $ROOT/benches/curb_operating_point.inc
@@ -34,16 +34,19 @@ iload vout 0 50u
 
 .param tran_step=200p
 .csparam tran_step={tran_step}
+.csparam run_end={run_us*1u}
 
 .control
-tran $&tran_step 3.0u
+tran $&tran_step $&run_end
 
 * final output, taken only where the last 400 ns agree within 2 mV
+let final_from = run_end - 200n
+let before_from = run_end - 400n
 meas tran t_en when v(pump_en)=0.6 rise=1
-meas tran vout_final avg v(vout) from=2.8u to=3.0u
-meas tran vout_before avg v(vout) from=2.6u to=2.8u
-meas tran vin_final avg v(vin) from=2.8u to=3.0u
-meas tran vout_peak max v(vout) from=100n to=3.0u
+meas tran vout_final avg v(vout) from=$&final_from to=$&run_end
+meas tran vout_before avg v(vout) from=$&before_from to=$&final_from
+meas tran vin_final avg v(vin) from=$&final_from to=$&run_end
+meas tran vout_peak max v(vout) from=100n to=$&run_end
 let band_low = 0.98*vout_final
 meas tran t_in_band when v(vout)=$&band_low cross=LAST
 
@@ -52,7 +55,7 @@ let settled = abs(vout_final-vout_before) lt 2e-3
 let in_band = vout_peak lt 1.02*vout_final
 let started = vout_final gt 1.8*vin_final
 let good = settled * in_band * started
-let settle_us = good*(t_in_band-t_en)*1e6 + (1-good)*3.0
+let settle_us = good*(t_in_band-t_en)*1e6 + (1-good)*run_end*1e6
 echo "settle_us = $&settle_us"
 
 * Stop here, because ngspice would run the .meas lines a second time and fail them.
