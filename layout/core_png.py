@@ -4,7 +4,7 @@ import pya
 
 gds = "build/gds/curb_pump_core.gds"
 png = "doc/curb_core_layout.png"
-shown = {1, 5, 8, 10, 30, 31, 36, 67, 126}
+shown = {1, 5, 8, 10, 30, 31, 36, 50, 67, 126}
 
 # Load the core with the kit's colours
 view = pya.LayoutView()

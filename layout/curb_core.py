@@ -16,7 +16,7 @@ layout.technology_name = "sg13g2"
 layers = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-    "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
 text_layers = {
     "Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25),
@@ -129,6 +129,11 @@ def tie_ring(cell, x1, y1, x2, y2, p_type):
                 rect(cell, "Cont", a - 0.08, yc - 0.08, a + 0.08, yc + 0.08)
 
 
+# Landing pad at the kit's minimum metal area, for the middle layers of a via stack
+def pad(cell, name, x, y, size=0.4):
+    rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
 def hwire(cell, name, x1, x2, y, width=0.3):
     rect(cell, name, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
 
@@ -147,6 +152,7 @@ def pump_half():
     msn_strips, msn_gate = mos(half, "lv_nmos", 1, 0.13, 1, 7.0, 3.0)
     mkg_strips, mkg_gate = mos(half, "hv_nmos", 0.5, 0.45, 1, 10.0, 3.0)
     mkp_strips, mkp_gate = mos(half, "hv_nmos", 0.3, 5, 1, 13.0, 3.0)
+    mrp_strips, mrp_gate = mos(half, "hv_nmos", 0.3, 1, 1, 12.5, 6.0)
 
     # PMOS row inside the VPUMP well ring
     rect(half, "NWell", 0.8, 11.3, 22.7, 21.7)
@@ -201,7 +207,7 @@ def pump_half():
     via(half, "Metal3", "TopMetal1", gn_trunk, gn_top, 2, 2)
     rect(half, "TopMetal1", gn_trunk - 1.05, gn_top - 1.05, csn_x + 2.5, caps_y + 2.5)
 
-    # GP: gates of Mp and Mdp, drains of Msp, Mdp, Mkp and Mkg, top of Csp
+    # GP: gates of Mp and Mdp, drains of Msp, Mdp, Mkp and Mkg, source of Mrp, top of Csp
     gp_trunk, gp_top = 9.6, 22.5
     via(half, "Metal1", "Metal2", centre(mkg_strips[0]), 3.2)
     via(half, "Metal1", "Metal2", centre(mkp_strips[0]), 3.2)
@@ -230,6 +236,23 @@ def pump_half():
     # Mkp has short strips, so pad them out to the Metal1 minimum area
     for strip in mkp_strips:
         rect(half, "Metal1", strip.left - 0.07, strip.bottom - 0.05, strip.right + 0.07, strip.bottom + 0.33)
+
+    # Mrp: GP on Metal3 to the trunk, VPUMP up to the well ring, GN on Metal4 to its trunk
+    for strip in mrp_strips:
+        rect(half, "Metal1", strip.left - 0.07, strip.bottom - 0.05, strip.right + 0.07, strip.bottom + 0.33)
+    mrp_y = mrp_strips[0].bottom + 0.14
+    via(half, "Metal1", "Metal3", centre(mrp_strips[0]), mrp_y)
+    pad(half, "Metal2", centre(mrp_strips[0]), mrp_y)
+    hwire(half, "Metal3", gp_trunk, centre(mrp_strips[0]), mrp_y)
+    via(half, "Metal1", "Metal2", centre(mrp_strips[1]), mrp_y)
+    vwire(half, "Metal2", centre(mrp_strips[1]), mrp_y, 12.0)
+    via(half, "Metal1", "Metal2", centre(mrp_strips[1]), 12.0)
+    mrp_gate_x = (mrp_gate[0] + mrp_gate[1]) / 2
+    via(half, "Metal1", "Metal4", mrp_gate_x, mrp_gate[2])
+    for metal in ("Metal2", "Metal3"):
+        pad(half, metal, mrp_gate_x, mrp_gate[2])
+    hwire(half, "Metal4", gn_trunk, mrp_gate_x, mrp_gate[2])
+    via(half, "Metal3", "Metal4", gn_trunk, mrp_gate[2])
 
     # CLKP: Mkp source up to the bottom plate of Csp
     clkp_x = csp_x

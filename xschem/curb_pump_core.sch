@@ -37,6 +37,9 @@ as=0.0435p ad=0.0435p ps=0.88u pd=0.88u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -20 0 0 {name=MKG1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -220 0 0 {name=MRP1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.087p ad=0.087p ps=1.18u pd=1.18u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2010 240 0 0 {name=MN2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=5.3p ad=4.8p ps=32.12u pd=21.92u}
@@ -60,6 +63,9 @@ as=0.0435p ad=0.0435p ps=0.88u pd=0.88u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1630 -20 0 0 {name=MKG2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1490 -220 0 0 {name=MRP2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.087p ad=0.087p ps=1.18u pd=1.18u}
 N 680 -220 680 -250 {}
 N 880 -220 880 -250 {}
 N 680 -250 680 -320 {}
@@ -240,3 +246,29 @@ N 0 340 680 340 {}
 N 680 340 880 340 {}
 N 880 340 1830 340 {}
 N 1830 340 2030 340 {}
+N 360 -250 360 -320 {}
+N 360 -190 360 -120 {}
+N 360 -220 368 -220 {}
+N 368 -220 368 -160 {}
+N 368 -160 398 -160 {}
+C {lab_pin.sym} 398 -160 2 0 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 -220 0 0 {name=l93 sig_type=std_logic lab=GN1}
+N 1510 -250 1510 -320 {}
+N 1510 -190 1510 -120 {}
+N 1510 -220 1518 -220 {}
+N 1518 -220 1518 -160 {}
+N 1518 -160 1548 -160 {}
+C {lab_pin.sym} 1548 -160 2 0 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1470 -220 0 0 {name=l95 sig_type=std_logic lab=GN2}
+T {hv refresh of GP1 in start-up:
+up to GN1 less a threshold in
+pre-charge, not below VIN less
+a threshold in transfer. Off once
+VPUMP is up, so the settled pump
+is unchanged} 250 -430 0 0 0.2 0.2 {}
+T {hv refresh of GP2 in start-up:
+up to GN2 less a threshold in
+pre-charge, not below VIN less
+a threshold in transfer. Off once
+VPUMP is up, so the settled pump
+is unchanged} 1400 -430 0 0 0.2 0.2 {}
