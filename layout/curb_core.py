@@ -150,7 +150,7 @@ def pump_half():
     tie_ring(half, 1.5, 0.5, 22.0, 10.0, True)
     mn_strips, mn_gate = mos(half, "lv_nmos", 20, 0.13, 4, 3.0, 3.0)
     msn_strips, msn_gate = mos(half, "lv_nmos", 1, 0.13, 1, 7.0, 3.0)
-    mkg_strips, mkg_gate = mos(half, "hv_nmos", 0.5, 0.45, 1, 10.0, 3.0)
+    mkg_strips, mkg_gate = mos(half, "hv_nmos", 0.3, 2, 1, 10.0, 3.0)
     mkp_strips, mkp_gate = mos(half, "hv_nmos", 0.3, 5, 1, 13.0, 3.0)
     mrp_strips, mrp_gate = mos(half, "hv_nmos", 0.3, 1, 1, 12.5, 6.0)
 
@@ -233,8 +233,8 @@ def pump_half():
     vwire(half, "Metal2", (mkg_gate[0] + mkg_gate[1]) / 2, mkg_gate[2], park_y)
     hwire(half, "Metal2", 0.0, (mkg_gate[0] + mkg_gate[1]) / 2 + 0.15, park_y)
 
-    # Mkp has short strips, so pad them out to the Metal1 minimum area
-    for strip in mkp_strips:
+    # Mkp and Mkg have short strips, so pad them out to the Metal1 minimum area
+    for strip in mkp_strips + mkg_strips:
         rect(half, "Metal1", strip.left - 0.07, strip.bottom - 0.05, strip.right + 0.07, strip.bottom + 0.33)
 
     # Mrp: GP on Metal3 to the trunk, VPUMP up to the well ring, GN on Metal4 to its trunk

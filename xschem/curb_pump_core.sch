@@ -34,9 +34,9 @@ as=0.087p ad=0.087p ps=1.18u pd=1.18u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -220 0 0 {name=MDP1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 -20 0 0 {name=MKG1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 -20 0 0 {name=MKG1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+as=0.087p ad=0.087p ps=1.18u pd=1.18u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 -220 0 0 {name=MRP1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
@@ -60,9 +60,9 @@ as=0.087p ad=0.087p ps=1.18u pd=1.18u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1630 -220 0 0 {name=MDP2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1630 -20 0 0 {name=MKG2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1630 -20 0 0 {name=MKG2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+as=0.087p ad=0.087p ps=1.18u pd=1.18u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1490 -220 0 0 {name=MRP2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
@@ -139,11 +139,13 @@ T {MN1 pre-charge,
 sized for body effect} 890 290 0 0 0.2 0.2 {}
 T {weak diode, parks GP1 one
 threshold below VPUMP} 510 -180 0 0 0.2 0.2 {}
-T {grounds GP1 once VDRV has drained,
+T {pulls GP1 down once VDRV has drained,
 so MP1 conducts from the first
 restart edge. PARK rises only after
 the pull has taken VPUMP to VIN,
-so MP1 sees at most VIN.} 510 50 0 0 0.2 0.2 {}
+so MP1 sees at most VIN. Weak,
+so GP1 parks near MRP1's level
+and does not rise when PARK falls} 510 50 0 0 0.2 0.2 {}
 T {hv keeper, a few uA,
 GP1 follows CLKP1
 in a long park} 250 100 0 0 0.2 0.2 {}
@@ -224,11 +226,13 @@ T {MN2 pre-charge,
 sized for body effect} 2040 290 0 0 0.2 0.2 {}
 T {weak diode, parks GP2 one
 threshold below VPUMP} 1660 -180 0 0 0.2 0.2 {}
-T {grounds GP2 once VDRV has drained,
+T {pulls GP2 down once VDRV has drained,
 so MP2 conducts from the first
 restart edge. PARK rises only after
 the pull has taken VPUMP to VIN,
-so MP2 sees at most VIN.} 1660 50 0 0 0.2 0.2 {}
+so MP2 sees at most VIN. Weak,
+so GP2 parks near MRP2's level
+and does not rise when PARK falls} 1660 50 0 0 0.2 0.2 {}
 T {hv keeper, a few uA,
 GP2 follows CLKP2
 in a long park} 1400 100 0 0 0.2 0.2 {}

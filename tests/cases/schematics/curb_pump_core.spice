@@ -9,7 +9,7 @@ XMSP1 GP1 P1 VPUMP VPUMP sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps
 XCSP1 GP1 CLKP1 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XMKP1 GP1 VIN CLKP1 VSS sg13_hv_nmos w=0.3u l=5u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMDP1 GP1 GP1 VPUMP VPUMP sg13_lv_pmos w=0.15u l=10u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMKG1 GP1 PARK VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMKG1 GP1 PARK VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMRP1 VPUMP GN1 GP1 VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMN2 P2 GN2 VIN VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1 as=5.3p ad=4.8p ps=32.12u pd=21.92u
 XMSN2 GN2 P2 VIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -19,6 +19,6 @@ XMSP2 GP2 P2 VPUMP VPUMP sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps
 XCSP2 GP2 CLKP2 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XMKP2 GP2 VIN CLKP2 VSS sg13_hv_nmos w=0.3u l=5u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMDP2 GP2 GP2 VPUMP VPUMP sg13_lv_pmos w=0.15u l=10u ng=1 m=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMKG2 GP2 PARK VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMKG2 GP2 PARK VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMRP2 VPUMP GN2 GP2 VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 .ends
