@@ -1,6 +1,6 @@
 * CURB start-up bench: pull release and soft start, 3.0 us simulated unless run_us is set
-* CPU: about 250 to 260 s a corner, one ngspice thread, measured in a whole sign-off run
-* The extracted core and the held pull-up raised it from about 180 s.
+* CPU: 170 to 340 s for 3 us and about 200 s for the 2 us of startup_skew, one ngspice thread, in
+* whole sign-off runs
 
 .param vin_start={vdd} vin_ramp=1n clk_start=2n skew_ns=0 load_ua=50 run_us=3.0
 .param stress_from=0 stress_to={run_us*1u}

@@ -179,16 +179,16 @@ All figures are from the sign-off run described at the end of this datasheet. Th
      - model, fitted to the extracted core
    * - Start-up, pump enable to within 2% of the final VOUT
      - 50 uA
-     - 0.64
-     - 0.92
-     - 1.14
+     - 0.59
+     - 0.89
+     - 1.13
      - us
      - startup, extracted core
    * - Pump enable to PGOOD rising
      - 50 uA
-     - 0.68
-     - 1.00
-     - 1.33
+     - 0.62
+     - 0.96
+     - 1.32
      - us
      - model bench, extracted core
    * - Largest fall of VOUT below VIN after the pull-up releases
@@ -214,9 +214,9 @@ All figures are from the sign-off run described at the end of this datasheet. Th
      - pgood, schematic
    * - Comparator delay, rising
      - VOUT ramp through the trip
-     - 218
-     - 290
-     - 386
+     - 227
+     - 297
+     - 387
      - ns
      - model bench, schematic
    * - Comparator delay, falling
@@ -249,9 +249,9 @@ All figures are from the sign-off run described at the end of this datasheet. Th
      - load, routed logic on the kit's cells
    * - Efficiency, VOUT times load current over input power
      - 50 uA
-     - 43.7
-     - 47.3
-     - 49.6
+     - 43.6
+     - 47.2
+     - 49.5
      - %
      - load, extracted core and routed logic
    * - Model VOUT against the transistors
@@ -262,9 +262,9 @@ All figures are from the sign-off run described at the end of this datasheet. Th
      - mV
      - model bench, extracted core
 
-The drop of VOUT with load is the output resistance of about 1 kohm, and its open-circuit value is about 1.99 VIN. In the real-number model (``rtl/curb_model.sv``) the settled output is VOUT = VOUT_OPEN * VIN / VIN_FIT - ROUT * ILOAD, and the ripple is RIPPLE_OPEN + RIPPLE_SLOPE * ILOAD. After the pump enable, VOUT stays at VIN for START_DELAY (0.40 to 0.81 us) and then settles with TAU_START (76 to 106 ns). The model's VOUT at 50 uA agrees with the transistors within 0.02 mV at every corner, against the specification's 15 mV.
+The drop of VOUT with load is the output resistance of about 1 kohm, and its open-circuit value is about 1.99 VIN. In the real-number model (``rtl/curb_model.sv``) the settled output is VOUT = VOUT_OPEN * VIN / VIN_FIT - ROUT * ILOAD, and the ripple is RIPPLE_OPEN + RIPPLE_SLOPE * ILOAD. After the pump enable, VOUT stays at VIN for START_DELAY (0.32 to 0.80 us) and then settles with TAU_START (91 to 112 ns). The model's VOUT at 50 uA agrees with the transistors within 0.02 mV at every corner, against the specification's 15 mV.
 
-In the pump core no lv device sees more than 1.28 V in steady operation or 1.43 V in start-up, power-up, test restart, reset and clock loss, against 1.32 V and 1.65 V. Outside the core, three cases still exceed those limits and are open items: CLKP puts 1.323 V (1.335 V with skew) across each gate clock generator's park NMOS in steady operation at fast, a returning clock after a clock loss kicks the detector's comparator outputs below ground (1.75 V at fast), and the pull-up's delay stage reads up to 4.9 V while VIN ramps from 0, from a node between two off PMOS that the model lets drift far below ground. No junction is forward-biased by more than 0.348 V, and no junction to the substrate is reverse-biased by more than 2.56 V, against the 12 V breakdown of the SG13G2 Process Specification, section 2.
+In the pump core no lv device sees more than 1.28 V in steady operation, 1.37 V in a start-up with CLKIN2 skewed by 1 ns (at 50 uA or with the divider alone, also at ff, 1.26 V and -40 C) or 1.29 V in start-up, power-up, test restart, reset and clock loss, against 1.32 V and 1.65 V. Outside the core, three cases still exceed those limits and are open items: CLKP puts 1.322 V (1.334 V with skew) across each gate clock generator's park NMOS in steady operation at fast, a returning clock after a clock loss kicks the detector's comparator outputs below ground (1.75 V at fast), and the pull-up's delay stage reads up to 4.9 V while VIN ramps from 0, from a node between two off PMOS that the model lets drift far below ground. No junction is forward-biased by more than 0.363 V (0.323 V without skew), and no junction to the substrate is reverse-biased by more than 2.56 V, against the 12 V breakdown of the SG13G2 Process Specification, section 2.
 
 The corners are:
 
@@ -380,27 +380,27 @@ The clock-loss bench of the sign-off run stops both clocks low at 50 uA with RST
      - -0.003 V (reset)
      - -0.001 V (reset)
    * - Lowest VOUT, 8 missed cycles and more
-     - 1.087 V
-     - 1.155 V
-     - 1.219 V
+     - 1.086 V
+     - 1.154 V
+     - 1.218 V
    * - Largest fall of VOUT below VIN
-     - 53.0 mV
-     - 44.9 mV
-     - 40.9 mV
+     - 54.2 mV
+     - 46.1 mV
+     - 42.1 mV
    * - Largest forward bias
      - 0.320 V
-     - 0.254 V
-     - 0.343 V
+     - 0.215 V
+     - 0.258 V
    * - Largest lv voltage in the pump core
-     - 1.34 V
-     - 1.41 V
-     - 1.40 V
+     - 1.27 V
+     - 1.26 V
+     - 1.25 V
    * - PGOOD high again after the clocks return, 8 missed cycles and more
      - 2.73 us
-     - 2.40 us
-     - 2.07 us
+     - 2.36 us
+     - 2.02 us
 
-PGOOD comes back 2.40, 2.73 and 2.07 us after the clocks return at tt, slow and fast, which is longer than the 2 us aimed at, because the reset is held about 70 ns and the logic then runs its synchroniser and its whole 64-cycle pull before the soft start. This is an open item, and so is the 1.75 V that a returning clock puts on the detector's comparators at fast.
+PGOOD comes back 2.36, 2.73 and 2.02 us after the clocks return at tt, slow and fast, which is longer than the 2 us aimed at, because the reset is held about 70 ns and the logic then runs its synchroniser and its whole 64-cycle pull before the soft start. This is an open item, and so is the 1.75 V that a returning clock puts on the detector's comparators at fast.
 
 PGOOD has no filter. Take it through a synchroniser before your own logic uses it.
 
@@ -461,21 +461,21 @@ A stuck part, whose PGOOD is still high at the end of the pull, reads pass 0, st
      - Pass limit
    * - slow
      - 66
-     - 65.9 cycles
-     - 66.5 cycles
+     - 65.3 cycles
+     - 66.2 cycles
      - 73
    * - tt
-     - 51
-     - 50.0 cycles
-     - 50.2 cycles
+     - 48
+     - 47.8 cycles
+     - 48.1 cycles
      - 73
    * - fast
-     - 34
-     - 33.9 cycles
-     - 33.8 cycles
+     - 31
+     - 30.7 cycles
+     - 30.8 cycles
      - 73
 
-The first two columns come from the testmode bench of the sign-off run, which raises TEST on a settled pump with PGOOD high, as this procedure does, and runs the whole macro through the test with the logic co-simulated. The testmode_early bench raises TEST during the start-up that follows power-up, which a tester may also do, and reads the same counts. The model column is the model bench's PGOOD time after the pump enable (1.330, 1.005 and 0.676 us at slow, tt and fast) in 20 ns cycles. A count outside these figures by more than a few cycles points at the clock, the load or the comparator. From TEST to the last SDO bit a test takes about 115 to 150 cycles at the corners above, and at most about 335 cycles (6.7 us) when PGOOD never rises.
+The first two columns come from the testmode bench of the sign-off run, which raises TEST on a settled pump with PGOOD high, as this procedure does, and runs the whole macro through the test with the logic co-simulated. The testmode_early bench raises TEST during the start-up that follows power-up, which a tester may also do, and reads the same counts. The model column is the model bench's PGOOD time after the pump enable (1.324, 0.962 and 0.616 us at slow, tt and fast) in 20 ns cycles. A count outside these figures by more than a few cycles points at the clock, the load or the comparator. From TEST to the last SDO bit a test takes about 115 to 150 cycles at the corners above, and at most about 335 cycles (6.7 us) when PGOOD never rises.
 
 A TEST that is held high through reset starts no test until it falls and rises again.
 
@@ -505,6 +505,8 @@ Every figure above comes from one sign-off run, ``signoff run signoff/curb.toml`
      - The analog part with the divider as the only load and CLKIN2 1 ns early and late
    * - startup
      - The release of the pull-up and the soft start at 50 uA
+   * - startup_skew
+     - The same for 2 us with CLKIN2 1 ns early and late, at 50 uA and with the divider as the only load, at each corner and at ff, 1.26 V and -40 C
    * - pgood
      - DC sweeps of the divider and comparator, up and then down, with 40 mismatch samples at each corner
    * - restart

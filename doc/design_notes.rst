@@ -13,7 +13,7 @@ Soft-start ramp spread over the corners
    The ramp took 0.27 us at fast and 1.0 us at slow, because the rhigh resistors that set it move by about 25% with corner and temperature. The fast ramp forward-biased the wells by 0.45 V. The ramp and discharge resistors are rppd, which narrows the ramp to 0.37 to 0.77 us (before RG was lengthened, see below).
 
 Forward bias on a restart depends on the parked Mp gate
-   If GP sits near VPUMP when the pump restarts, Mp conducts only once P is a threshold above VPUMP, so the pump node forward-biases its p+ into the VPUMP well (0.63 to 0.89 V). A weak hv keeper from GP to CLKP and a weak lv diode from VPUMP to GP park GP low. At the slow corner GP was still at 0.75 to 0.84 V after a 64-cycle park, which gave 0.59 V of forward bias, because the VIN-gated keeper is almost off at -40 C and GP only falls by the CLKP swing as VDRV decays. The soft start now gives a PARK signal, the NOR of its enable and VDRV, which rises about 215 ns after pump_en falls, when VPUMP is within 5 mV of VIN. PARK turns on an hv NMOS from each GP to ground, so GP is about 5 mV at every restart, and the slow restart dropped to 0.23 V in a development park-and-restart run.
+   If GP sits near VPUMP when the pump restarts, Mp conducts only once P is a threshold above VPUMP, so the pump node forward-biases its p+ into the VPUMP well (0.63 to 0.89 V). A weak hv keeper from GP to CLKP and a weak lv diode from VPUMP to GP park GP low. At the slow corner GP was still at 0.75 to 0.84 V after a 64-cycle park, which gave 0.59 V of forward bias, because the VIN-gated keeper is almost off at -40 C and GP only falls by the CLKP swing as VDRV decays. The soft start now gives a PARK signal, the NOR of its enable and VDRV, which rises about 215 ns after pump_en falls, when VPUMP is within 5 mV of VIN. PARK turns on an hv NMOS from each GP to ground, so GP is about 5 mV at every restart, and the slow restart dropped to 0.23 V in a development park-and-restart run. The park NMOS is now a weak hv 0.3/2 um device, which holds GP at 0.15 to 0.24 V against the start-up refresh MRP described below (development runs of the parked startup bench at slow, tt and fast).
 
 VDRV floor of 25 mV at fast
    About 1 uA of header leakage at 105 C held VDRV at 24.6 mV across the 25 kohm discharge resistor at the end of the pull, against 20 mV. PARK also turns on a clamp from VDRV to ground once VDRV is below about 0.3 to 0.45 V, so VDRV reaches 5 mV at fast with the long clamp described below, and the discharge time constant above the clamp stays at 170 to 220 ns.
@@ -45,11 +45,18 @@ NOR series node above VDRV as the pump starts
 NAND series node below ground at enable
    In the startup bench at slow, the series node NANDM of each clock generator went 0.33 V below ground about 2 ns after pump_en rose. VDRV is still near 0 V then, so the plate stays low when CLKA falls, both NAND NMOS are off, and the falling CLKA pulls the floating NANDM down through the gate overlap of MNDN1. A 37 fF MIM from NANDM to ground, like the one on NORM, divides the kick down, and the startup bench at slow now shows 0.24 V as its largest forward bias.
 
-P above VPUMP as the drivers wake up (open)
-   At fast, P1 stands 0.37 V above its VPUMP well about 380 ns into the soft start (fwd_p1 in the startup bench, 0.369 V in the sign-off simulation of the startup bench at fast). Below about 0.75 V of VDRV the plate drivers and gate clocks are too slow to move much charge, so VOUT and VPUMP stay near VIN while VDRV ramps. When the drivers wake up, each rising plate edge lifts P by the whole VDRV swing within 0.4 ns, before the NAND sees the plate and CLKP opens Mp, so P rises above VPUMP by the lag until its junction clamps it. The current is the catch-up of Cf through Rf, about 460 uA while VOUT rises at 7.7 V/us. Three changes to the soft start were tried in development runs of the startup bench at fast, and none reaches 0.3 V. A hold NOR with a three times stronger VDRV NMOS released the hold at 0.48 V instead of 0.64 V of VDRV but left the overshoot at 0.371 V, because the pump still cannot carry the load there, and raised the droop to 62 mV. An RG 1.5 times longer gave 0.346 V, and half the VDRV decoupling 0.356 V. The function and test-mode benches show the same overshoot at fast (0.362 and 0.368 V), and the startup bench 0.300 V at tt.
+P above VPUMP as the drivers wake up
+   At fast, P1 stands 0.37 V above its VPUMP well about 380 ns into the soft start (fwd_p1 in the startup bench, 0.369 V in the sign-off simulation of the startup bench at fast). Below about 0.75 V of VDRV the plate drivers and gate clocks are too slow to move much charge, so VOUT and VPUMP stay near VIN while VDRV ramps. When the drivers wake up, each rising plate edge lifts P by the whole VDRV swing within 0.4 ns, before the NAND sees the plate and CLKP opens Mp, so P rises above VPUMP by the lag until its junction clamps it. The current is the catch-up of Cf through Rf, about 460 uA while VOUT rises at 7.7 V/us. Three changes to the soft start were tried in development runs of the startup bench at fast, and none reaches 0.3 V. A hold NOR with a three times stronger VDRV NMOS released the hold at 0.48 V instead of 0.64 V of VDRV but left the overshoot at 0.371 V, because the pump still cannot carry the load there, and raised the droop to 62 mV. An RG 1.5 times longer gave 0.346 V, and half the VDRV decoupling 0.356 V. The function and test-mode benches showed the same overshoot at fast (0.362 and 0.368 V), and the startup bench 0.300 V at tt. With the start-up refresh MRP and the weaker park NMOS described below, the sign-off run shows 0.256 V at fast in the startup bench, 0.279 V in the function bench and 0.253 V in the test-mode bench, so the 0.3 V rows of the start-up and the power-up hold. Why the refresh lowers this overshoot has not been traced.
 
 Gate clocks above VDRV at a test restart (open)
    In the test-mode bench at slow, CLKN, CLKP or NORM of each half stands 0.32 V above VDRV at 3.89 us, near the pump_en edge that ends the test pull (fwd_clk1 and fwd_clk2). The startup bench, which begins from a settled park, shows 0.23 V there. The cause has not been traced yet.
+
+Mp gate past its rating in a skewed start-up
+   With CLKIN2 1 ns early or late, the soft start fell into an unbalanced state in which one half's transfers lifted VPUMP by about 0.33 V and the other half's were weak. During the strong half's pre-charge VPUMP then stood only about 0.37 V above VIN, and Msp, whose gate sits at VIN in pre-charge, had less than its threshold, so that half's Mp gate was not refreshed. It stayed about 0.44 V below VPUMP, swung down to 0.25 V in transfer and saw VPUMP's peak, 1.742 V at fast with 50 uA and CLKIN2 1 ns late and 1.814 V at ff, 1.26 V and -40 C with the divider alone, against 1.65 V (development runs of the startup bench with the extracted core). No bench had run a start-up with skewed clocks, because the skew bench starts from a pre-charged pump. Each half now has an hv NMOS, MRP, from VPUMP to GP with its gate on GN. In pre-charge GN is boosted to about VIN + VDRV, so MRP lifts GP to GN less a threshold however low VPUMP is, and in transfer it keeps GP above VIN less a threshold. Once VPUMP is up, GP and GN stay within a threshold of each other in both phases and MRP is off, so the settled pump is unchanged. It is hv because it holds VPUMP against GN, and 1 um long, because 2, 3 and 4 um left 1.54, 1.61 and 1.66 V in the skewed start-up at ff, 1.26 V, -40 C (development runs). In the sign-off run the skewed start-up now puts at most 1.37 V on the pump core's lv devices at slow, 1.36 V at tt, 1.28 V at fast and 1.35 V at ff, 1.26 V, -40 C, and the start-up without skew at most 1.28 V.
+
+   The first drawn MRP, with the park NMOS as it was (hv 0.5/0.45 um), raised the start-up's forward bias at slow from 0.216 to 0.308 V. When PARK fell, MRP lifted GP from about 40 mV to 0.36 V within 70 ns, while VDRV was still near ground and CLKP floated, and CLKP followed it through Csp 0.31 V above VDRV (a development run of the startup bench with the extracted core). A longer and narrower park NMOS (hv 0.3/2 um instead of 0.5/0.45 um) lets MRP hold GP near its own level while parked, so GP no longer rises when PARK falls, and the startup bench of the sign-off run shows 0.212, 0.247 and 0.256 V at tt, slow and fast. The weaker park NMOS also draws only 1.6 to 2.8 uA a half from VPUMP against MRP while parked, against about 6 uA at fast with the first size.
+
+   Four other mends were tried in development runs of the startup bench and are not used. An lv NMOS from VIN to GP, gated by VIN, met the stress but put 1.39 to 1.45 V across its own drain and source in the settled pump, because GP rises above VPUMP at each plate edge, and it gave 0.48 to 0.52 V of forward bias at slow, because the weak gate clocks of the early ramp cannot take GP below its floor (schematic core). The same NMOS gated by VDRV gave 0.40 V of forward bias at fast (schematic core). A dead time between the two halves' transfers, made in the control generator from the other half's clock, left 1.73 and 1.80 V, so the overlap of the transfers is not the cause. A VPUMP diode (MDP) 2 to 5 um long instead of 10 um, with and without the hv keeper, gave 1.27 to 1.61 V, but at the 2 and 3 um lengths that met the stress with margin a DC run of the diode alone draws 2 to 3 uA across a gate swing, which every transfer phase of the settled pump would spend and which reaches the noise bench's 2 uA bound on a gate's hold.
 
 Plate drivers and input power
 -----------------------------

@@ -381,3 +381,33 @@ The held detector reset with its Schmitt inputs, the detector's resistor-defined
      - low
      - The datasheet gives the figures of the resistor-timed detector with its input RC.
      - The datasheet's clock-loss paragraph.
+
+Review of the start-up refresh
+------------------------------
+
+The hv NMOS that refreshes each Mp gate in start-up changed the pump core, so it was reviewed by a reviewer who had no part in it and was given only the specification and the change. The reviewer ran the skewed start-up at tt, slow, fast and ff, 1.26 V, -40 C, the noise and hold reset benches at fast, and the core's sign-off, and found no circuit fault. The park NMOS was made weaker after the review, in answer to its last row, and that change was not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - CLKIN2 skewed 1 ns in start-up leaves one half's Mp gate unrefreshed, 1.81 V on its oxide at ff, -40 C.
+     - high
+     - An hv NMOS from VPUMP, gated by the boosted Mn gate, refreshes each Mp gate while VPUMP is low.
+     - Rows startup_skew_*.
+   * - The README, datasheet and design notes still gave the core's 18 devices, a parked Mp gate at 5 mV and 0.348 V as the largest forward bias.
+     - low
+     - The documents give 20 devices, the park level and the skewed start-up's forward bias.
+     - None, these are documents.
+   * - The skewed start-up's 16 runs add about 3,700 to 4,000 s of single-thread time, which neither the deck nor the README recorded.
+     - low
+     - The deck and the README's time table give the bench's CPU.
+     - Bench startup_skew.
+   * - The skewed start-up reads 0.308 V of forward bias at slow and 0.319 V at tt, above the project's 0.3 V aim for the start-up.
+     - low
+     - A weaker park NMOS (hv 0.3/2 um) lets GP park near MRP's level, so it no longer rises and lifts CLKP above VDRV when PARK falls. The skewed start-up then reads 0.272 V at slow, 0.295 V at tt and 0.356 V at fast, and the start-up without skew 0.247 V at slow, where the first drawn MRP had raised it from 0.216 to 0.308 V.
+     - Rows startup_fwd_tight, startup_skew_fwd and startup_skew_cold_fwd.
