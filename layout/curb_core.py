@@ -233,13 +233,11 @@ def pump_half():
     vwire(half, "Metal2", (mkg_gate[0] + mkg_gate[1]) / 2, mkg_gate[2], park_y)
     hwire(half, "Metal2", 0.0, (mkg_gate[0] + mkg_gate[1]) / 2 + 0.15, park_y)
 
-    # Mkp and Mkg have short strips, so pad them out to the Metal1 minimum area
-    for strip in mkp_strips + mkg_strips:
+    # Mkp, Mkg and Mrp have short strips, so pad them out to the Metal1 minimum area
+    for strip in mkp_strips + mkg_strips + mrp_strips:
         rect(half, "Metal1", strip.left - 0.07, strip.bottom - 0.05, strip.right + 0.07, strip.bottom + 0.33)
 
     # Mrp: GP on Metal3 to the trunk, VPUMP up to the well ring, GN on Metal4 to its trunk
-    for strip in mrp_strips:
-        rect(half, "Metal1", strip.left - 0.07, strip.bottom - 0.05, strip.right + 0.07, strip.bottom + 0.33)
     mrp_y = mrp_strips[0].bottom + 0.14
     via(half, "Metal1", "Metal3", centre(mrp_strips[0]), mrp_y)
     pad(half, "Metal2", centre(mrp_strips[0]), mrp_y)
