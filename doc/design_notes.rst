@@ -13,7 +13,7 @@ Soft-start ramp spread over the corners
    The ramp took 0.27 us at fast and 1.0 us at slow, because the rhigh resistors that set it move by about 25% with corner and temperature. The fast ramp forward-biased the wells by 0.45 V. The ramp and discharge resistors are rppd, which narrows the ramp to 0.37 to 0.77 us (before RG was lengthened, see below).
 
 Forward bias on a restart depends on the parked Mp gate
-   If GP sits near VPUMP when the pump restarts, Mp conducts only once P is a threshold above VPUMP, so the pump node forward-biases its p+ into the VPUMP well (0.63 to 0.89 V). A weak hv keeper from GP to CLKP and a weak lv diode from VPUMP to GP park GP low. At the slow corner GP was still at 0.75 to 0.84 V after a 64-cycle park, which gave 0.59 V of forward bias, because the VIN-gated keeper is almost off at -40 C and GP only falls by the CLKP swing as VDRV decays. The soft start now gives a PARK signal, the NOR of its enable and VDRV, which rises about 215 ns after pump_en falls, when VPUMP is within 5 mV of VIN. PARK turns on an hv NMOS from each GP to ground, so GP is about 5 mV at every restart, and the slow restart dropped to 0.23 V in a development park-and-restart run. The park NMOS is now a weak hv 0.3/2 um device, which holds GP at 0.15 to 0.24 V against the start-up refresh MRP described below (development runs of the parked startup bench at slow, tt and fast).
+   If GP sits near VPUMP when the pump restarts, Mp conducts only once P is a threshold above VPUMP, so the pump node forward-biases its p+ into the VPUMP well (0.63 to 0.89 V). A weak hv keeper from GP to CLKP and a weak lv diode from VPUMP to GP park GP low. At the slow corner GP was still at 0.75 to 0.84 V after a 64-cycle park, which gave 0.59 V of forward bias, because the VIN-gated keeper is almost off at -40 C and GP only falls by the CLKP swing as VDRV decays. The soft start now gives a PARK signal, the NOR of its enable and VDRV, which rises about 215 ns after pump_en falls, when VPUMP is within 5 mV of VIN. PARK turns on an hv NMOS from each GP to ground, which brought GP to about 5 mV at every restart, and the slow restart dropped to 0.23 V in a development park-and-restart run. The park NMOS is now a weak hv 0.3/2 um device, which holds GP at 0.15 to 0.24 V against the start-up refresh MRP described below (development runs of the parked startup bench at slow, tt and fast).
 
 VDRV floor of 25 mV at fast
    About 1 uA of header leakage at 105 C held VDRV at 24.6 mV across the 25 kohm discharge resistor at the end of the pull, against 20 mV. PARK also turns on a clamp from VDRV to ground once VDRV is below about 0.3 to 0.45 V, so VDRV reaches 5 mV at fast with the long clamp described below, and the discharge time constant above the clamp stays at 170 to 220 ns.
