@@ -298,7 +298,7 @@ The minimum and maximum cover these three corners only. The crossings of the ran
 Output noise
 ------------
 
-The output noise is an estimate. ngspice has no periodic noise analysis, so the noise bench freezes each clock phase of the settled pump at 50 uA and runs .noise of VOUT about it, with the worst phase given below (noise bench, extracted core). A frozen phase lacks the pump's switched-capacitor output resistance, so below about 1 MHz the figures are upper bounds. VOUT reaches your amplifier through the photodiode's capacitance, so the table also gives the current that VOUT's noise drives through each pF of it.
+The output noise is an estimate. ngspice has no periodic noise analysis, so the noise bench freezes each clock phase of the settled pump at 50 uA and runs .noise of VOUT about it, with the worst phase given below (noise bench, extracted core). A frozen phase holds VPUMP at noise frequencies only through a flying capacitor, so the densities below about 10 MHz leave out the pump's switched-capacitor output resistance and its noise and are not estimates of the running pump. The table therefore gives no density at 1 MHz. Only the integral from 1 kHz is an upper bound. VOUT reaches your amplifier through the photodiode's capacitance, so the table also gives the current that VOUT's noise drives through each pF of it.
 
 .. list-table::
    :header-rows: 1
@@ -308,18 +308,14 @@ The output noise is an estimate. ngspice has no periodic noise analysis, so the 
      - slow
      - tt
      - fast
-   * - VOUT density at 1, 10 and 100 MHz (nV/rtHz)
-     - 1.11, 0.80, 0.13
-     - 1.18, 0.86, 0.14
-     - 1.49, 0.98, 0.18
+   * - VOUT density at 10 and 100 MHz (nV/rtHz)
+     - 0.80, 0.13
+     - 0.86, 0.14
+     - 0.98, 0.18
    * - VOUT, 1 kHz to 1 GHz (uV rms, upper bound)
      - 85
      - 82
      - 84
-   * - VOUT, 1 MHz to 1 GHz (uV rms)
-     - 4.4
-     - 4.7
-     - 5.6
    * - Current through each pF at 10 and 100 MHz (fA/rtHz)
      - 50, 80
      - 54, 85
@@ -444,7 +440,7 @@ The test mode measures the time from a restart of the pump to the PGOOD rise, in
      - count
      - Cycles from the pump enable to the PGOOD rise, most significant bit first. A count of 255 means that PGOOD never rose.
 
-A part passes when the pass bit is 1 and the stuck bit is 0. The pass limit of 73 cycles is the highest count characterised at any corner (66 cycles at slow) plus a guard band of 10%, rounded up. The guard band covers a cycle of count quantisation, the 2 cycles that the count may differ from the transistors' PGOOD time, the trip's mismatch and the spread of the crossings. If the characterised counts move, the limit must be set again by the same rule.
+A part passes when the pass bit is 1 and the stuck bit is 0. The pass limit of 73 cycles is the highest count characterised at any corner (66 cycles at slow) plus a guard band of 10%, rounded up. The guard band covers a cycle of count quantisation, the 2 cycles that the count may differ from the transistors' PGOOD time, and the trip's mismatch at the three characterised corners. A part with slow transistors and high-resistance, high-capacitance passives can count past 73 and read pass 0 while it meets every row. If the characterised counts move, the limit must be set again by the same rule.
 
 The pass bit proves that the pull-up pulled VOUT below the falling trip, that the pump, the soft start and the comparator work, and that VOUT passed about 1.90 V within 1.46 us of the enable. It does not prove the 2 us start-up to within 2% of the final VOUT, the final VOUT, the ripple or the trip's accuracy, which are characterised over the corners and not screened. With the model's typical delays, a part whose start-up time constant is up to about 5 times the typical one still passes while taking up to about 2.4 us to settle. A part whose time constant is six times the slow corner's reads count 80 and fails (logic bench).
 

@@ -299,6 +299,10 @@ The frozen circuit was read against the specification and measured on a clean cl
      - medium
      - The noise bench runs .noise of VOUT about each frozen clock phase of the settled pump at 50 uA, and the resnoise bench checks rppd and rhigh against 4kT/R first. The README derives the limits from the ripple budget and the datasheet gives the table as an estimate.
      - Rows noise_vout_1mhz, _10mhz, _100mhz and _rms, noise_inject_10mhz, _100mhz and _rms, noise_rppd_thermal and noise_rhigh_thermal.
+   * - The 1 MHz noise density, lacking the pump's output resistance, was called a bound, and the guard band said to cover the crossings.
+     - low
+     - The datasheet drops the 1 MHz density, and both documents say what holds.
+     - None, documents.
    * - The test-mode bench raised TEST while the power-up start-up still ran at tt and slow, so the production entry (TEST on a settled pump with PGOOD high) ran at fast only.
      - medium
      - The testmode bench starts from the settled operating point with the logic in RUN and PGOOD high, checks PGOOD at the TEST edge, and reads the count, pass and stuck bits. The early entry stays as the testmode_early bench, since a tester may raise TEST at any time. The 0.32 V of forward bias at slow shows in both entries, so it comes from the restart after the test pull and not from the early entry alone.
@@ -344,7 +348,7 @@ The held detector reset with its Schmitt inputs, the detector's resistor-defined
    * - The datasheet still gave the old detection window, a release within half a cycle, and no detection of a clock at mid-rail. The triggers' inner nodes, named for the stress probes, were probed by nothing.
      - low
      - The datasheet gives the new figures, and the stress measurement probes every node of the detector.
-     - The datasheet's clock-loss paragraph, and rows *_lv_cells.
+     - The datasheet's clock-loss paragraph, and rows ``*_lv_cells``.
    * - The function row on the cells' lv stress failed at every corner and was not listed: the pull-up's delay_m drifts to -2.22 V at fast while VIN ramps.
      - high
      - Listed in signoff/pending with its figures. The drift shows in the circuit before the change too, and a long PMOS alone with an open drain drifts the same way in the model. A small capacitor from delay_m to VIN is proposed, to be checked for the kick that it puts on the delay node at release.

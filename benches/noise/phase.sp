@@ -6,8 +6,10 @@
 * levels 5 ns into the phase in the settling run. VPUMP and VOUT follow the held top plate
 * through its conducting Mp, so that plate's hold carries the load and divider current.
 * A frozen phase has neither the pump's switched-capacitor output resistance nor the refresh of
-* its gates, so VOUT's node is far higher in impedance below a few MHz than in the running
-* pump, and the figure below about 1 MHz is an upper bound.
+* its gates. It holds VPUMP only through a flying capacitor, so the densities below about 10 MHz
+* leave out that resistance and its noise and are no estimate of the running pump. At 1 kHz
+* VOUT's node is far higher in impedance than in the running pump, so only the integral from
+* 1 kHz is an upper bound.
 * CPU: about 1 s a phase, one ngspice thread.
 .param iload=50u
 

@@ -102,11 +102,12 @@ The test entry, the detector, the pull-up's hold, the clock loss and PGOOD's hys
 
 At 4 missing cycles the detector does not fire and the pump runs on. From 8 cycles on it resets the logic, and the restart is the same for every dropout. With both clocks stopped high, or CLKIN2 alone stopped low, for 8 cycles, the forward bias was at most 0.284 V, the pump core's lv at most 1.25 V and the fall below VIN at most 51.8 mV. The count in test mode read 48, 66 and 31 cycles at tt, slow and fast for both entries, and 73 is the pass limit. The efficiency at 50 uA was 0.472 at tt.
 
-The output-noise rows (an estimate, see Output noise) are all met, in the noise bench with the extracted core:
+The output-noise rows (an estimate, see Output noise) are all met, in the noise bench with the extracted core. The 1 MHz density is met by the frozen phase alone, which leaves out the pump's output resistance and its noise, so it is no estimate of the running pump:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| VOUT density at 1, 10 and 100 MHz | at most 3.8 nV/rtHz | 1.18, 0.86, 0.14 | 1.11, 0.80, 0.13 | 1.49, 0.98, 0.18 |
+| VOUT density at 10 and 100 MHz | at most 3.8 nV/rtHz | 0.86, 0.14 | 0.80, 0.13 | 0.98, 0.18 |
+| VOUT density at 1 MHz, frozen phase only (leaves out the pump's output resistance and its noise) | at most 3.8 nV/rtHz | 1.18 | 1.11 | 1.49 |
 | VOUT, 1 kHz to 1 GHz (an upper bound) | at most 121 uV rms | 82.5 uV | 85.1 uV | 84.0 uV |
 | Current through each pF at 10 and 100 MHz | at most 5600 fA/rtHz | 53.9, 85.0 | 50.2, 79.6 | 61.7, 110.7 |
 | Current through each pF, 1 kHz to 1 GHz | at most 178 nA | 2.81 nA | 2.63 nA | 3.63 nA |
@@ -277,7 +278,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The limits come from the ripple budget. The noise may take a tenth of the 8 mV peak-to-peak ripple allowance, 0.8 mV peak to peak, which leaves 7.2 mV for the ripple (at most 0.70 mV). A gaussian's peak to peak is about 6.6 sigma at 1e-3 a sample, so the integrated noise from 1 kHz to 1 GHz is held to 0.8 mV / 6.6 = 121 uV rms, and each density to that rms spread evenly over the band, 3.8 nV/rtHz. VOUT reaches the amplifier through the photodiode's capacitance, so the bench also prints the current that VOUT drives through each pF of it (i = 2 pi f C v). Its limit is what a 0.8 mV peak-to-peak sine at 100 MHz, the ripple frequency, drives through 1 pF, 178 nA rms, or 5.6 pA/rtHz spread over the band.
 
-A frozen phase has neither the pump's switched-capacitor output resistance (about 500 ohm) nor the refresh of its gates in every cycle, so below about 1 MHz VOUT's node is far higher in impedance than in the running pump. The flicker noise of the hv keeper on each Mp gate then sets the density at 1 kHz, and the integral from 1 kHz is an upper bound. The bench also prints the integral from 1 MHz up, without a row.
+A frozen phase has neither the pump's switched-capacitor output resistance (the model's ROUT less the filter's Rf, about 500 ohm) nor the refresh of its gates in every cycle. It holds VPUMP at noise frequencies only through a flying capacitor, so the densities below about 10 MHz leave out the pump's output resistance and its noise and are not estimates of the running pump. At 1 kHz VOUT's node is far higher in impedance than in the running pump, and the flicker noise of the hv keeper on each Mp gate sets the density there. Only the integral from 1 kHz is an upper bound. The bench also prints the integral from 1 MHz up, without a row, and it leaves out the same.
 
 ## Real-number model
 
