@@ -25,7 +25,7 @@ RST_N  --->|  clkdet   |<-- CLKIN1, CLKIN2
 
 ## Results
 
-Every figure below comes from a whole run of `signoff run signoff/curb.toml` on the circuit as committed (report build/signoff/curb/report.json), unless the row names another run. The run of `bash .ci/run` on a fresh clone of that tree with an empty HOME, and shared/ beside it for the lock check, gave the same figures and exited 0 in 2426 s: `signoff/curb.toml` ended `SIGNOFF OPEN` with every failure listed in `signoff/pending`, the five planted faults were caught, the tests passed, and `signoff/curb_core.toml` ended `SIGNOFF PASS`. The pump core (curb_pump_core) and the flying capacitors (curb_flycap) are drawn, and every bench simulates their extracted netlist (capacitance only). The other blocks are simulated as transistors from their xschem netlists, with estimated wire loads, so signoff prints the rows as "met on the schematic". The pgood and clkdet benches hold no extracted cell. Open rows are listed in `signoff/pending` (see Open items).
+Every figure below comes from a whole run of `signoff run signoff/curb.toml` on the circuit as committed (report build/signoff/curb/report.json), unless the row names another run. The run of `bash .ci/run` on a fresh clone of that tree with an empty HOME, and shared/ beside it for the lock check, gave the same figures and exited 0 in 2722 s: `signoff/curb.toml` ended `SIGNOFF OPEN` with every failure listed in `signoff/pending`, the five planted faults were caught, the tests passed, and `signoff/curb_core.toml` ended `SIGNOFF PASS`. The pump core (curb_pump_core) and the flying capacitors (curb_flycap) are drawn, and every bench simulates their extracted netlist (capacitance only). The other blocks are simulated as transistors from their xschem netlists, with estimated wire loads, so signoff prints the rows as "met on the schematic". The pgood and clkdet benches hold no extracted cell. Open rows are listed in `signoff/pending` (see Open items).
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -112,28 +112,28 @@ The output-noise rows (an estimate, see Output noise) are all met, in the noise 
 | Current through each pF at 10 and 100 MHz | at most 5600 fA/rtHz | 53.9, 85.0 | 50.2, 79.6 | 61.7, 110.7 |
 | Current through each pF, 1 kHz to 1 GHz | at most 178 nA | 2.81 nA | 2.63 nA | 3.63 nA |
 
-That run of `bash .ci/run` took 2426 s (40 minutes) on 8 cores, over the specification's 30 minutes. The tests and the sign-off of the drawn core run beside the main sign-off, and the five planted faults took 316 s at its end. The 16 runs of the skewed start-up add about 3,100 s of single-thread time. The wall time of each single-thread run of the main sign-off, with eight sharing the cores and read from the file times of its run folder, was:
+That run of `bash .ci/run` took 2722 s (45 minutes) on 8 cores, over the specification's 30 minutes. The tests and the sign-off of the drawn core run beside the main sign-off, and the five planted faults took 374 s at its end. The 16 runs of the skewed start-up add about 3,800 s of single-thread time. The wall time of each single-thread run of the main sign-off, with eight sharing the cores and read from the file times of its run folder, was:
 
 | Bench | Runs | Each, mean | All |
 |---|---|---|---|
-| clockloss | 21 | 265 s | 5,560 s |
-| startup_skew | 16 | 193 s | 3,095 s |
-| testmode_early | 3 | 473 s | 1,420 s |
-| testmode | 3 | 329 s | 988 s |
-| skew | 6 | 156 s | 934 s |
-| function | 3 | 307 s | 921 s |
-| model | 3 | 234 s | 703 s |
-| startup | 3 | 203 s | 610 s |
-| load (analog and logic decks side by side) | 3 | 138 s | 414 s |
-| restart | 6 | 64 s | 383 s |
-| clkdet | 3 | 100 s | 300 s |
-| pgood | 120 | 1 s | 160 s |
-| hold_reset | 9 | 17 s | 156 s |
-| noise | 3 | 39 s | 116 s |
-| model_open | 3 | 34 s | 102 s |
-| flow (eight threads) | 1 | 85 s | 85 s |
+| clockloss | 21 | 315 s | 6,622 s |
+| startup_skew | 16 | 236 s | 3,778 s |
+| testmode_early | 3 | 568 s | 1,704 s |
+| testmode | 3 | 318 s | 953 s |
+| skew | 6 | 136 s | 819 s |
+| function | 3 | 271 s | 812 s |
+| startup | 3 | 201 s | 602 s |
+| model | 3 | 197 s | 591 s |
+| restart | 6 | 88 s | 528 s |
+| load (analog and logic decks side by side) | 3 | 123 s | 368 s |
+| clkdet | 3 | 120 s | 361 s |
+| hold_reset | 9 | 23 s | 208 s |
+| pgood | 120 | 1 s | 152 s |
+| noise | 3 | 44 s | 131 s |
+| model_open | 3 | 39 s | 118 s |
+| flow (eight threads) | 1 | 79 s | 79 s |
 
-The clock-loss runs are 35% of the whole, and each spends most of its time on the 64-cycle pull and the soft start after the clocks return. A shorter pull after a pre-charged start, which the supply's edges call for anyway, is the next cut.
+The clock-loss runs are 37% of the whole, and each spends most of its time on the 64-cycle pull and the soft start after the clocks return. A shorter pull after a pre-charged start, which the supply's edges call for anyway, is the next cut.
 
 ## Layout
 
