@@ -107,7 +107,7 @@ The output-noise rows (an estimate, see Output noise) are all met, in the noise 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | VOUT density at 10 and 100 MHz | at most 3.8 nV/rtHz | 0.86, 0.14 | 0.80, 0.13 | 0.98, 0.18 |
-| VOUT density at 1 MHz, frozen phase only (leaves out the pump's output resistance and its noise) | at most 3.8 nV/rtHz | 1.18 | 1.11 | 1.49 |
+| VOUT density at 1 MHz, frozen phase only | at most 3.8 nV/rtHz | 1.18 | 1.11 | 1.49 |
 | VOUT, 1 kHz to 1 GHz (an upper bound) | at most 121 uV rms | 82.5 uV | 85.1 uV | 84.0 uV |
 | Current through each pF at 10 and 100 MHz | at most 5600 fA/rtHz | 53.9, 85.0 | 50.2, 79.6 | 61.7, 110.7 |
 | Current through each pF, 1 kHz to 1 GHz | at most 178 nA | 2.81 nA | 2.63 nA | 3.63 nA |
